@@ -1,0 +1,218 @@
+"""Figures of the macro and pushing benches, from the raw file that the deck writes.
+
+The deck marks its windows on the vector mark: 1 for a measurement after the trim, 2 for the last
+part of a start-up. sel, en and the logic lines are read against half the largest en level.
+"""
+
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, __file__.rsplit("/", 1)[0])
+import rawfile  # noqa: E402
+
+
+class MeasureError(Exception):
+    pass
+
+
+def need(waves, *names):
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise MeasureError(f"the raw file has no vector {', '.join(missing)}")
+    return [waves[name] for name in names]
+
+
+def windows(time, mark, level):
+    """(start, end) of each stretch where mark sits at level."""
+    inside = np.abs(mark - level) < 0.25
+    edges = np.flatnonzero(np.diff(inside.astype(int)))
+    starts = [time[i + 1] for i in edges if not inside[i]]
+    ends = [time[i] for i in edges if inside[i]]
+    if inside[0]:
+        starts.insert(0, time[0])
+    if inside[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def rising(time, signal, level):
+    """Times where signal rises through level, by linear interpolation."""
+    below = signal < level
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def part(time, signal, start, end):
+    keep = (time >= start) & (time <= end)
+    if keep.sum() < 4:
+        raise MeasureError(f"no samples between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return time[keep], signal[keep]
+
+
+def frequency(time, signal, start, end, least=10):
+    """Mean frequency in the window, from rising crossings of the window's mean; None if it does not oscillate."""
+    t, x = part(time, signal, start, end)
+    middle = 0.5 * (x.max() + x.min())
+    crossings = rising(t, x, middle)
+    if len(crossings) < least:
+        return None
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def peak_to_peak(time, signal, start, end):
+    _, x = part(time, signal, start, end)
+    return float(x.max() - x.min())
+
+
+def settle_time(time, signal, edge, start, end, share=0.9):
+    """Time from edge until the per-period swing first reaches share of the swing in [start, end]."""
+    rate = frequency(time, signal, start, end)
+    if rate is None:
+        return None
+    final = peak_to_peak(time, signal, start, end)
+    period = 1.0 / rate
+    step = period / 64
+    grid = np.arange(edge, end, step)
+    x = np.interp(grid, time, signal)
+    span = 64
+    if len(x) <= span:
+        raise MeasureError("the start-up stretch is shorter than one period")
+    view = np.lib.stride_tricks.sliding_window_view(x, span + 1)
+    swing = view.max(axis=1) - view.min(axis=1)
+    reached = np.flatnonzero(swing >= share * final)
+    if len(reached) == 0:
+        return None
+    return float(grid[reached[0] + span] - edge)
+
+
+def level_at(time, signal, moment):
+    return float(np.interp(moment, time, signal))
+
+
+def last_edge_before(time, signal, threshold, moment):
+    edges = rising(time, signal, threshold)
+    edges = edges[edges < moment]
+    if len(edges) == 0:
+        raise MeasureError(f"no rising edge before {moment * 1e9:.3f} ns")
+    return float(edges[-1])
+
+
+def macro(waves):
+    time, out, mark, sel, en, vtune = need(waves, "time", "out", "mark", "sel", "en", "vtune")
+    vce = dict(zip((0, 1), need(waves, "vce_low", "vce_high")))
+    idd, done, passed = need(waves, "idd", "done_a", "pass_a")
+    bits = need(waves, "code0", "code1", "code2", "code3", "code4")
+    logic = 0.5 * float(en.max())
+    if logic < 0.3:
+        raise MeasureError("en never rises")
+
+    cores = {0: [], 1: []}
+    for start, end in windows(time, mark, 1):
+        middle = 0.5 * (start + end)
+        core = int(level_at(time, sel, middle) > logic)
+        rate = frequency(time, out, start, end)
+        code = sum(int(level_at(time, bit, middle) > logic) << index for index, bit in enumerate(bits))
+        cores[core].append({
+            "vtune": level_at(time, vtune, middle),
+            "mhz": None if rate is None else rate / 1e6,
+            "mvpp": 1e3 * peak_to_peak(time, out, start, end),
+            "vce": float(part(time, vce[core], start, end)[1].max()),
+            "ma": 1e3 * float(np.mean(part(time, idd, start, end)[1])),
+            "code": code,
+            "trimmed": level_at(time, done, middle) > logic and level_at(time, passed, middle) > logic,
+        })
+    starts = []
+    for start, end in windows(time, mark, 2):
+        edge = last_edge_before(time, en, logic, start)
+        settled = settle_time(time, out, edge, start, end)
+        starts.append(None if settled is None else settled * 1e9)
+    for core, name in ((0, "low"), (1, "high")):
+        if not cores[core]:
+            raise MeasureError(f"no measurement window for the {name} core")
+    if not starts:
+        raise MeasureError("no start-up window")
+
+    figures = {}
+    trimmed = 0
+    for core, name in ((0, "low"), (1, "high")):
+        points = cores[core]
+        rates = [point["mhz"] for point in points]
+        codes = {point["code"] for point in points}
+        if len(codes) != 1:
+            raise MeasureError(f"the {name} core's code moved between windows: {sorted(codes)}")
+        figures[f"code_{name}"] = codes.pop()
+        oscillating = all(rate is not None for rate in rates)
+        trimmed += all(point["trimmed"] for point in points) and oscillating
+        figures[f"f_{name}_min_mhz"] = min(rates) if oscillating else float("nan")
+        figures[f"f_{name}_max_mhz"] = max(rates) if oscillating else float("nan")
+        figures[f"amp_{name}_min_mvpp"] = min(point["mvpp"] for point in points)
+    everything = cores[0] + cores[1]
+    figures["cores_trimmed"] = trimmed
+    figures["overlap_mhz"] = figures["f_low_max_mhz"] - figures["f_high_min_mhz"]
+    figures["amp_min_mvpp"] = min(point["mvpp"] for point in everything)
+    figures["vce_peak_v"] = max(point["vce"] for point in everything)
+    figures["idd_ma"] = max(point["ma"] for point in everything)
+    figures["t90_max_ns"] = float("nan") if None in starts else max(starts)
+    return figures
+
+
+def pushing(waves):
+    time, out, mark, sel, vdd = need(waves, "time", "out", "mark", "sel", "vdd")
+    logic = 0.5 * float(vdd.max())
+    found = {}
+    for level in (1, 2):
+        for start, end in windows(time, mark, level):
+            middle = 0.5 * (start + end)
+            core = int(level_at(time, sel, middle) > logic)
+            rate = frequency(time, out, start, end, least=50)
+            if rate is None:
+                raise MeasureError(f"fewer than 50 periods in the window at {start * 1e9:.3f} ns")
+            if (core, level) in found:
+                raise MeasureError(f"two windows of level {level} for one core")
+            found[core, level] = (rate, float(np.mean(part(time, vdd, start, end)[1])))
+    figures = {}
+    for core, name in ((0, "low"), (1, "high")):
+        if (core, 1) not in found or (core, 2) not in found:
+            raise MeasureError(f"the {name} core lacks a window at each supply")
+        (first, supply), (second, other) = found[core, 1], found[core, 2]
+        if abs(other - supply) < 0.01:
+            raise MeasureError(f"the {name} core's two windows are at one supply")
+        figures[f"pushing_{name}_mhz_per_v"] = (second - first) / (other - supply) / 1e6
+        figures[f"f_{name}_mhz"] = first / 1e6
+    figures["pushing_mhz_per_v"] = max(abs(figures["pushing_low_mhz_per_v"]), abs(figures["pushing_high_mhz_per_v"]))
+    return figures
+
+
+def cpu_seconds(log):
+    try:
+        text = open(log, errors="replace").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {log}: {error}") from None
+    found = re.findall(r"Total analysis time \(seconds\) = *([\d.eE+-]+)", text)
+    if not found:
+        raise MeasureError(f"{log} has no analysis time; the deck must end with 'rusage everything'")
+    return sum(float(value) for value in found)
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[0] not in ("macro", "pushing"):
+        print("usage: vco_measure.py macro|pushing RAW [LOG]", file=sys.stderr)
+        return 2
+    try:
+        waves = rawfile.read(argv[1])
+        figures = (macro if argv[0] == "macro" else pushing)(waves)
+        if len(argv) == 3:
+            figures["cpu_s"] = cpu_seconds(argv[2])
+    except (MeasureError, rawfile.RawError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,85 @@
+"""Pushing bench: trim both cores with the logic, then hold each code and step the supply.
+
+ngspice hangs on a second transient in one run with d_cosim, and the first run's time step is held
+at 8 ps by the logic's bridges, so the held-code run is a second deck with no logic in it.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent / "post"))
+import rawfile  # noqa: E402
+import vco_measure  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open input file|^Undefined parameter|no such command", re.M)
+
+
+def compose(name, folder, params):
+    """The deck with signoff's header and netlist, the kit's standard cells and absolute includes."""
+    lines = (BENCHES / name).read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\.include\s+(\S+)", line)
+        if match:
+            line = f".include {(BENCHES / match[1]).resolve()}"
+        body.append(line.replace("$ROOT/build/rtl/trim_logic.vvp", "./trim_logic.vvp"))
+    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", f".include {cells}"]
+    tail = [f".param {key}={value}" for key, value in params.items()]
+    deck = folder / name
+    end = body.index(".end") if ".end" in body else len(body)
+    deck.write_text("\n".join(head + body[:end] + tail + [".end", ""]))
+    return deck
+
+
+def simulate(deck, folder):
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = deck.with_suffix(".log")
+    log.write_text(done.stdout + done.stderr)
+    found = ERROR.search(done.stdout + done.stderr)
+    if done.returncode != 0 or found:
+        raise RuntimeError(f"ngspice failed on {deck.name}: {found[0].strip() if found else f'exit {done.returncode}'}; see {log}")
+    return done.stdout
+
+
+def figure(text, name):
+    found = re.findall(rf"^\s*(?:\w+\.)?{name}\s*=\s*([-+\d.eE]+)", text, re.M)
+    if not found:
+        raise RuntimeError(f"the trim run printed no {name}")
+    return float(found[-1])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    image = Path("build/rtl/trim_logic.vvp").resolve()
+    if not image.is_file():
+        raise RuntimeError(f"{image} is missing; run make build")
+    link = folder / "trim_logic.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+
+    trim = simulate(compose("pushing_trim.sp", folder, {}), folder)
+    codes = {}
+    for core in ("low", "high"):
+        if figure(trim, f"trim_done_{core}") != 1:
+            raise RuntimeError(f"the {core} core's search did not finish")
+        codes[f"code_{core}"] = int(figure(trim, f"trim_code_{core}"))
+
+    hold = simulate(compose("pushing_hold.sp", folder, codes), folder)
+    figures = vco_measure.pushing(rawfile.read(folder / "hold.raw"))
+    seconds = sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = *([\d.eE+-]+)", trim + hold))
+    for name, value in {**codes, **figures, "cpu_s": seconds}.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, vco_measure.MeasureError, rawfile.RawError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

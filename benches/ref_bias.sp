@@ -1,0 +1,37 @@
+ref_bias outputs against supply
+
+* reference diode at the iref node, as in bias_dac
+isource 0 iref dc 20u
+rshunt iref 0 1meg
+xdiode1 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiode2 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiode3 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiode4 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* block under test, swept from 1.08 V to 1.32 V
+vcc vcc 0 {vdd}
+xbias iref vfix vdet vcc 0 ref_bias
+
+* loads: the detector on the vdet line, on its own supply so that its current is not counted
+* vfix feeds only varactor bias resistors, which carry no dc
+vdetector vdetector 0 {vdd}
+vout out 0 0.4
+xdet out vdet detp detn vdetector 0 amp_detector
+
+.control
+op
+let vfix_v = v(vfix)
+let vdet_v = v(vdet)
+let i_ref_bias_ua = -1e6*i(vcc)
+let detp_v = v(detp)
+let detn_v = v(detn)
+print vfix_v vdet_v i_ref_bias_ua detp_v detn_v
+
+dc vcc 1.08 1.32 0.01
+let vfix_slope_v_per_v = (v(vfix)[length(v(vfix))-1] - v(vfix)[0])/0.24
+let vfix_slope_max_v_per_v = vecmax(deriv(v(vfix)))
+let vfix_headroom_v = 1.08 - v(vfix)[0]
+
+print vfix_slope_v_per_v vfix_slope_max_v_per_v vfix_headroom_v
+.endc
+.end

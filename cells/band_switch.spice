@@ -1,0 +1,51 @@
+.subckt band_switch vbias sel en base_low base_high en_low en_high vcc gnd
+
+* junctions for even ng, with wf = w/ng: as = wf*(0.68u + (ng/2-1)*0.38u), ad = ng*wf*0.19u,
+* ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
+
+* select decode
+* minimum size, drives two gates
+xsel_bar_p sel_bar sel vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsel_bar_n sel_bar sel gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* low core off, nand of en and sel_bar
+* 2 um pull-down stack turns the steering pmos on in under 1 ns
+xlow_off_p1 low_off en vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlow_off_p2 low_off sel_bar vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlow_off_n1 low_off en low_stack gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlow_off_n2 low_stack sel_bar gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* high core off, nand of en and sel
+xhigh_off_p1 high_off en vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhigh_off_p2 high_off sel vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhigh_off_n1 high_off en high_stack gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhigh_off_n2 high_stack sel gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* enable outputs
+* 4 um pull-up holds the follower bias within 20 mV of vcc
+xen_low_p en_low low_off vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xen_low_n en_low low_off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xen_high_p en_high high_off vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xen_high_n en_high high_off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+
+* steering pair
+* 128 um, about 30 ohm as the base settles at slow_cold, so the switch adds under 1 ns
+xpass_low base_low low_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
+xpass_high base_high high_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
+
+* base clamps
+* 4 um brings an idle base under 0.1 V within 25 ns and holds its core off
+xclamp_low base_low low_off gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xclamp_high base_high high_off gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* wire estimate
+cw_sel sel gnd 4f
+cw_en en gnd 4f
+cw_low_off low_off gnd 5f
+cw_high_off high_off gnd 5f
+cw_en_low en_low gnd 10f
+cw_en_high en_high gnd 10f
+cw_vbias vbias gnd 5f
+cw_base_low base_low gnd 10f
+cw_base_high base_high gnd 10f
+.ends

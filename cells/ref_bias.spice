@@ -1,0 +1,39 @@
+.subckt ref_bias iref vfix vdet vcc gnd
+
+* junctions for even ng, with wf = w/ng: as = wf*(0.68u + (ng/2-1)*0.38u), ad = ng*wf*0.19u,
+* ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
+
+* cascode bias
+* four reference units in series give about 1.2 uA that moves little with vcc
+xstack1 stack1 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstack2 stack2 iref stack1 gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstack3 stack3 iref stack2 gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xstack4 stack_gate iref stack3 gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* wide enough to stay in weak inversion at 1.2 uA
+xstack_diode stack_gate stack_gate vcc vcc sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* twice the diode, 2.4 uA into the cascode stack
+xstack_copy cascode stack_gate vcc vcc sg13_lv_pmos w=20u l=4u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* half the main cascode at a quarter of its current, so sense sits about 0.1 V below iref
+xcascode_diode cascode cascode cascode_low gnd sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* reference unit, so the sense drain tracks iref over process and temperature
+xcascode_unit cascode_low cascode_low gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* sense
+* two reference units, 10 uA
+xsense1 sense iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsense2 sense iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* an l=2u unit alone moves 25 %/V with its drain, so its drain is held here
+xcascode vdet cascode sense gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* pmos mirror
+* weak inversion at 16 um length keeps the output flat down to 0.2 V
+xmirror_diode vdet vdet vcc vcc sg13_lv_pmos w=160u l=16u ng=10 as=35.2p ad=30.4p ps=196.4u pd=163.8u
+xmirror_out vfix vdet vcc vcc sg13_lv_pmos w=160u l=16u ng=10 as=35.2p ad=30.4p ps=196.4u pd=163.8u
+
+* varactor bias
+* the length sets vfix, 0.80 V at tt from 10 uA
+xload vfix gnd gnd rppd w=1u l=330u b=0
+* 1 pF bypass
+xbypass vfix gnd cap_cmim w=26u l=26u
+
+.ends ref_bias

@@ -1,0 +1,222 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+POST = os.path.join(HERE, "..", "benches", "post")
+sys.path.insert(0, POST)
+import rawfile  # noqa: E402
+import vco_measure  # noqa: E402
+
+STEP = 2e-12
+
+
+def write_raw(path, waves):
+    names = list(waves)
+    points = len(waves["time"])
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([waves[name] for name in names]).astype("<f8")
+    with open(path, "wb") as stream:
+        stream.write(("\n".join(lines) + "\nBinary:\n").encode())
+        stream.write(table.tobytes())
+
+
+class Schedule:
+    """A synthetic macro run: pieces of constant conditions laid end to end."""
+
+    def __init__(self, vdd=1.2):
+        self.vdd = vdd
+        self.pieces = []
+
+    def add(self, length, core, en=1, mark=0, mhz=2800.0, mvpp=0.0, tau=None, vce=1.0, ma=5.0, code=12, trimmed=1, vtune=1.1):
+        self.pieces.append(dict(length=length, core=core, en=en, mark=mark, mhz=mhz, mvpp=mvpp, tau=tau,
+                                vce=vce, ma=ma, code=code, trimmed=trimmed, vtune=vtune))
+
+    def waves(self):
+        parts = {name: [] for name in ("time", "out", "mark", "sel", "en", "vtune", "vce_low", "vce_high", "idd",
+                                       "done_a", "pass_a", "code0", "code1", "code2", "code3", "code4")}
+        now, phase, started = 0.0, 0.0, None
+        for piece in self.pieces:
+            t = now + np.arange(0, piece["length"], STEP)
+            if piece["en"] and started is None:
+                started = now
+            if not piece["en"]:
+                started = None
+            amplitude = np.full(len(t), piece["mvpp"] / 2e3)
+            if piece["tau"]:
+                amplitude *= 1 - np.exp(-(t - started) / piece["tau"])
+            cycles = phase + piece["mhz"] * 1e6 * (t - now)
+            parts["out"].append(0.4 + amplitude * np.sin(2 * np.pi * cycles))
+            phase = cycles[-1] + piece["mhz"] * 1e6 * STEP
+            high, low = (piece["vce"], 0.9) if piece["core"] else (0.9, piece["vce"])
+            values = {"time": t, "mark": piece["mark"], "sel": piece["core"] * self.vdd, "en": piece["en"] * self.vdd,
+                      "vtune": piece["vtune"], "vce_low": low, "vce_high": high, "idd": piece["ma"] / 1e3,
+                      "done_a": piece["trimmed"] * self.vdd, "pass_a": piece["trimmed"] * self.vdd}
+            for bit in range(5):
+                values[f"code{bit}"] = ((piece["code"] >> bit) & 1) * self.vdd
+            for name, value in values.items():
+                parts[name].append(value if name == "time" else np.full(len(t), value, dtype=float))
+            now = t[-1] + STEP
+        return {name: np.concatenate(value) for name, value in parts.items()}
+
+
+def standard(order=(0, 1), t90=(20e-9, 35e-9), amps=((520, 480), (610, 450)), vces=((1.2, 1.3), (1.25, 1.1)), idds=(5.0, 6.0)):
+    tau = [value / np.log(10) for value in t90]
+    schedule = Schedule()
+    rates = {0: (2450.0, 2850.0), 1: (2700.0, 3100.0)}
+    codes = {0: 11, 1: 14}
+    for slot, core in enumerate(order):
+        schedule.add(20e-9, core, mark=0, mvpp=500, code=codes[core])
+        for point in range(2):
+            schedule.add(3e-9, core, mark=0, mvpp=500, code=codes[core])
+            schedule.add(6e-9, core, mark=1, mhz=rates[core][point], mvpp=amps[core][point], vce=vces[core][point],
+                         ma=idds[core], code=codes[core], vtune=(0.1, 1.1)[point])
+        schedule.add(10e-9, core, en=0, mvpp=0, code=codes[core])
+        schedule.add(70e-9, core, mark=0, mhz=2800, mvpp=500, tau=tau[slot], code=codes[core])
+        schedule.add(8e-9, core, mark=2, mhz=2800, mvpp=500, tau=tau[slot], code=codes[core])
+    return schedule
+
+
+class Figures(unittest.TestCase):
+    def measure(self, schedule):
+        return vco_measure.macro(schedule.waves())
+
+    def test_known_answers(self):
+        figures = self.measure(standard())
+        self.assertEqual(figures["cores_trimmed"], 2)
+        self.assertAlmostEqual(figures["f_low_min_mhz"], 2450, delta=2)
+        self.assertAlmostEqual(figures["f_high_max_mhz"], 3100, delta=2)
+        self.assertAlmostEqual(figures["overlap_mhz"], 2850 - 2700, delta=3)
+        self.assertAlmostEqual(figures["amp_min_mvpp"], 450, delta=2)
+        self.assertAlmostEqual(figures["vce_peak_v"], 1.3, delta=1e-6)
+        self.assertAlmostEqual(figures["idd_ma"], 6.0, delta=1e-6)
+        self.assertAlmostEqual(figures["t90_max_ns"], 35, delta=0.75)
+        self.assertEqual((figures["code_low"], figures["code_high"]), (11, 14))
+
+    def test_worst_in_both_orders(self):
+        first = self.measure(standard(order=(0, 1), t90=(20e-9, 35e-9)))
+        second = self.measure(standard(order=(1, 0), t90=(35e-9, 20e-9)))
+        for figures in (first, second):
+            self.assertAlmostEqual(figures["t90_max_ns"], 35, delta=0.75)
+        swapped = self.measure(standard(amps=((450, 610), (480, 520)), vces=((1.1, 1.25), (1.3, 1.2)), idds=(6.0, 5.0)))
+        self.assertAlmostEqual(swapped["amp_min_mvpp"], 450, delta=2)
+        self.assertAlmostEqual(swapped["vce_peak_v"], 1.3, delta=1e-6)
+        self.assertAlmostEqual(swapped["idd_ma"], 6.0, delta=1e-6)
+
+    def test_frequency_and_settling(self):
+        t = np.arange(0, 40e-9, STEP)
+        sine = np.sin(2 * np.pi * 2.8e9 * t)
+        self.assertAlmostEqual(vco_measure.frequency(t, sine, 0, 40e-9) / 2.8e9, 1, delta=1e-4)
+        self.assertIsNone(vco_measure.frequency(t, 1e-3 * t, 0, 40e-9))
+        tau = 8e-9
+        grow = (1 - np.exp(-t / tau)) * sine
+        found = vco_measure.settle_time(t, grow, 0.0, 35e-9, 40e-9)
+        self.assertAlmostEqual(found, tau * np.log(10), delta=0.6e-9)
+
+    def test_failed_trim_counts(self):
+        schedule = standard()
+        for piece in schedule.pieces:
+            if piece["core"] == 1:
+                piece["trimmed"] = 0
+        self.assertEqual(self.measure(schedule)["cores_trimmed"], 1)
+
+    def test_silent_core_gives_no_frequency(self):
+        schedule = standard()
+        for piece in schedule.pieces:
+            if piece["core"] == 0 and piece["mark"] == 1:
+                piece["mvpp"] = 0
+        figures = self.measure(schedule)
+        self.assertEqual(figures["cores_trimmed"], 1)
+        self.assertTrue(np.isnan(figures["f_low_min_mhz"]))
+
+
+class Pushing(unittest.TestCase):
+    def run_pushing(self, supplies, rates):
+        schedule = Schedule()
+        waves = []
+        for core in (0, 1):
+            for level, (supply, rate) in enumerate(zip(supplies, rates[core]), start=1):
+                schedule.add(25e-9, core, mark=level, mhz=rate, mvpp=400)
+                waves.append(supply)
+        result = schedule.waves()
+        index = np.repeat(np.arange(len(waves)), len(result["time"]) // len(waves))
+        result["vdd"] = np.array(waves)[np.minimum(index, len(waves) - 1)]
+        result["vdd"] = np.pad(result["vdd"], (0, len(result["time"]) - len(result["vdd"])), mode="edge")
+        return vco_measure.pushing(result)
+
+    def test_slope_and_sign(self):
+        up = self.run_pushing((1.2, 1.26), {0: (2800.0, 2801.2), 1: (3000.0, 2997.0)})
+        self.assertAlmostEqual(up["pushing_low_mhz_per_v"], 20, delta=1)
+        self.assertAlmostEqual(up["pushing_high_mhz_per_v"], -50, delta=1)
+        self.assertAlmostEqual(up["pushing_mhz_per_v"], 50, delta=1)
+        down = self.run_pushing((1.32, 1.26), {0: (2800.0, 2798.8), 1: (3000.0, 3001.8)})
+        self.assertAlmostEqual(down["pushing_low_mhz_per_v"], 20, delta=1)
+        self.assertAlmostEqual(down["pushing_mhz_per_v"], 30, delta=1)
+
+    def test_one_supply_fails(self):
+        with self.assertRaises(vco_measure.MeasureError):
+            self.run_pushing((1.2, 1.2), {0: (2800.0, 2800.0), 1: (3000.0, 3000.0)})
+
+
+class BadInput(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.script = os.path.join(POST, "vco_measure.py")
+
+    def command(self, *words):
+        return subprocess.run([sys.executable, self.script, *words], capture_output=True, text=True)
+
+    def test_missing_file_fails(self):
+        done = self.command("macro", os.path.join(self.folder, "absent.raw"))
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("error:", done.stderr)
+
+    def test_garbled_file_fails(self):
+        path = os.path.join(self.folder, "garbled.raw")
+        with open(path, "wb") as stream:
+            stream.write(b"Title: x\nNo. Variables: 3\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\nBinary:\n" + b"\0" * 16)
+        self.assertEqual(self.command("macro", path).returncode, 1)
+
+    def test_cut_file_fails(self):
+        path = os.path.join(self.folder, "cut.raw")
+        write_raw(path, standard().waves())
+        data = open(path, "rb").read()
+        open(path, "wb").write(data[: len(data) // 2])
+        self.assertEqual(self.command("macro", path).returncode, 1)
+
+    def test_missing_vector_fails(self):
+        path = os.path.join(self.folder, "short.raw")
+        waves = standard().waves()
+        del waves["vce_high"]
+        write_raw(path, waves)
+        done = self.command("macro", path)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("vce_high", done.stderr)
+
+    def test_log_without_time_fails(self):
+        path, log = os.path.join(self.folder, "good.raw"), os.path.join(self.folder, "run.log")
+        write_raw(path, standard().waves())
+        open(log, "w").write("no time here\n")
+        self.assertEqual(self.command("macro", path, log).returncode, 1)
+        open(log, "w").write("Total analysis time (seconds) = 12.5\n")
+        done = self.command("macro", path, log)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("cpu_s = 12.5", done.stdout)
+
+    def test_raw_round_trip(self):
+        path = os.path.join(self.folder, "round.raw")
+        waves = {"time": np.linspace(0, 1e-9, 11), "v(a)": np.linspace(0, 1, 11), "i(b)": np.linspace(1, 2, 11)}
+        write_raw(path, waves)
+        back = rawfile.read(path)
+        self.assertTrue(np.allclose(back["a"], waves["v(a)"]))
+        self.assertTrue(np.allclose(back["b"], waves["i(b)"]))
+
+
+if __name__ == "__main__":
+    unittest.main()
