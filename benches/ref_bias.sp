@@ -31,7 +31,9 @@ dc vcc 1.08 1.32 0.01
 let vfix_slope_v_per_v = (v(vfix)[length(v(vfix))-1] - v(vfix)[0])/0.24
 let vfix_slope_max_v_per_v = vecmax(deriv(v(vfix)))
 let vfix_headroom_v = 1.08 - v(vfix)[0]
+* the pushing bench's first step at slow_cold
+let vfix_slope_low_v_per_v = (v(vfix)[6] - v(vfix)[0])/0.06
 
-print vfix_slope_v_per_v vfix_slope_max_v_per_v vfix_headroom_v
+print vfix_slope_v_per_v vfix_slope_max_v_per_v vfix_slope_low_v_per_v vfix_headroom_v
 .endc
 .end

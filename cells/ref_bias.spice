@@ -25,14 +25,25 @@ xsense2 sense iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68
 * an l=2u unit alone moves 25 %/V with its drain, so its drain is held here
 xcascode vdet cascode sense gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* pmos mirror
-* weak inversion at 16 um length keeps the output flat down to 0.2 V
+* detector bias
+* weak inversion at 16 um length, the amp_detector feed copies this diode
 xmirror_diode vdet vdet vcc vcc sg13_lv_pmos w=160u l=16u ng=10 as=35.2p ad=30.4p ps=196.4u pd=163.8u
-xmirror_out vfix vdet vcc vcc sg13_lv_pmos w=160u l=16u ng=10 as=35.2p ad=30.4p ps=196.4u pd=163.8u
+
+* varactor sense
+* a copy of the sense pair, so the vfix mirror can be sized apart from the detector's
+xfix_sense1 fix_sense iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfix_sense2 fix_sense iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xfix_cascode fix_gate cascode fix_sense gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* varactor mirror
+* eight times the detector diode's width, deep in weak inversion, because vfix leaves
+* the output only about 0.15 V at slow_cold
+xfix_diode fix_gate fix_gate vcc vcc sg13_lv_pmos w=1280u l=16u ng=40 as=252.8p ad=243.2p ps=1359.8u pd=1295.2u
+xfix_out vfix fix_gate vcc vcc sg13_lv_pmos w=1280u l=16u ng=40 as=252.8p ad=243.2p ps=1359.8u pd=1295.2u
 
 * varactor bias
-* the length sets vfix, 0.80 V at tt from 10 uA
-xload vfix gnd gnd rppd w=1u l=330u b=0
+* 0.86 V at tt from 10 uA, the highest that keeps vfix under 0.05 V/V at slow_cold
+xload vfix gnd gnd rppd w=1u l=354u b=0
 * 1 pF bypass
 xbypass vfix gnd cap_cmim w=26u l=26u
 

@@ -71,8 +71,9 @@ benches and is not a signoff cell.
        vfix, and the detector's bias
      - iref, vfix, vdet, vcc, gnd
    * - amp_detector
-     - cap_cmim coupling from out into a diode peak detector and a matched idle replica, both
-       biased from vdet, rppd offset divider
+     - cap_cmim coupling from out into a base-emitter junction peak detector and a matched
+       idle replica, both biased from one feed derived from vdet, rppd taps that set the
+       offset
      - out, vdet, detp, detn, vcc, gnd
    * - strongarm
      - StrongARM comparator with a PMOS input pair and an output SR latch
@@ -100,7 +101,7 @@ swing on the emitter).
 The varactor's well, source and drain sit on the coil side at vfix through a 10 kohm rppd, and
 its gate sits on the base side at vtune through about 780 ohm. The capacitance is high while
 vfix - vtune exceeds the PMOS threshold, so the frequency rises with vtune. vfix is iref mirrored
-by a PMOS into an rppd resistor to ground, about 0.95 V, so the varactor bias never follows vcc.
+by a PMOS into an rppd resistor to ground, about 0.86 V at tt, so the varactor bias never follows vcc.
 The gate-side block is the one that sees the base step at each enable, and its low-value bias
 resistor to vtune clears that step in about 12 ns. The well side sees no DC step, so vfix takes
 no charge from it.
@@ -147,7 +148,7 @@ Budgets
      - 2.5 mA
      -
    * - out at the trim point
-     - threshold near 470 mVpp at tt
+     - threshold near 500 mVpp at tt
      - amplitude 400 mVpp at every vtune
    * - peak Vce at 1.32 V
      - 1.2 V
@@ -186,9 +187,18 @@ grounded substrate in depletion, which cut the tank's parallel resistance four t
 of the band. The PMOS keeps both plates on its own terminals. Its well faces the coil, so that
 the base step at each enable lands on the gate side, whose bias resistor to vtune is small.
 
-vfix is about 0.95 V. The PMOS varactor's C-V falls off between a source-gate voltage of 0.5 and
-0.2 V and rises again into accumulation below about -0.2 V. With vfix at 0.8 V the tuning curve
-turned over at the top of vtune, so vfix sits just below the slow_cold supply.
+vfix is about 0.86 V at tt. The PMOS varactor's C-V falls off between a source-gate voltage of
+0.5 and 0.2 V and rises again into accumulation below about -0.2 V. With vfix at 0.8 V the
+tuning curve turned over at the top of vtune. 0.95 V was the aim, but the PMOS mirror then has
+too little headroom at slow_cold to hold vfix within 0.05 V/V of vcc, so vfix has its own wide
+weak-inversion mirror and sits at the highest level that holds that slope.
+
+The detector diodes are the base-emitter junctions of npn13G2 devices with their collectors on
+vcc, so that each peak node is an emitter with a hold capacitor and a bleed resistor. A diode
+made by tying base and collector loaded the coupled node with its collector-substrate
+capacitance. The shared feed sets both bases at a diode drop plus about 90 mV, so both peak nodes
+rest near 0.12 V. detp is tapped at 0.40 of the signal bleed and detn at 0.77 of the replica
+bleed, which sets the threshold.
 
 The replica carries half the core's current, not a small fraction. The base has about 20 pF to
 charge at each enable (bypass and gate-side block), and the replica's mirror output is the only

@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each note gives a failure met while the first cut was designed, its cause and the fix taken.
+All of them were seen in schematic runs of block benches or of the core alone.
+
+Current runaway with 0.6 of the swing on the emitter
+   With C1/(C1+C2) near 0.6 the core current rose from 1.3 mA to 6 mA once the oscillation
+   built, and only collector clamping held the amplitude. The emitter swing exceeded the DC drop
+   across the emitter return, so the junction rectified. C1/(C1+C2) is now 0.4 with about
+   114 ohm of return, and the amplitude follows the code.
+
+Small emitter return
+   An emitter return of 44 ohm (rppd w=8u) ran away to a 1.28 Vpp clamp, whatever the divider
+   ratio. A return of 68 ohm was smooth but raised the amplitude 2 to 3 times from vtune 1.1 to
+   0.1 V. The return stays near 114 ohm, which costs base headroom at slow_cold. A stiffer
+   current source behind the emitter choke would remove this trade-off, but it changes the plan
+   and is not taken in the first cut.
+
+NMOS varactor loss
+   An inversion-mode NMOS varactor coupled its gate to the grounded substrate in depletion and
+   cut the tank's parallel resistance four times at the top of the band. The varactor is a PMOS
+   in its own well.
+
+vfix too low
+   With vfix at 0.80 V the PMOS varactor entered accumulation at the top of vtune and the tuning
+   curve turned over. vfix is raised to 0.86 V at tt, the highest level at which its slope
+   against vcc stays under 0.05 V/V at slow_cold.
+
+Tuning block returned to ground
+   With the base-side block of the tuning branch returned to ground instead of the base, the
+   band fell to 2.2 to 2.7 GHz, the varactor swung through its whole C-V curve at large
+   amplitude and a parasitic mode near 880 MHz appeared with the choke. The block returns to
+   the base.
+
+Schottky diode in the detector
+   The first detector used the kit's Schottky diode, which is not among the devices the plan
+   allows. An npn13G2 with base and collector tied as the diode loaded the coupled node with its
+   collector-substrate capacitance, so the peak node moved 2 mV for 560 mVpp. The diode is now
+   the base-emitter junction of an npn13G2 with its collector on vcc, and the peak node moves
+   about 140 mV.
+
+Idle follower oscillation
+   In the ef_buffer bench, with the high follower selected and its collector node on a bare
+   choke, the follower oscillated near 3.9 GHz. The macro always has the idle core on that node,
+   and the bench now terminates it the same way. The follower's stability with its core still
+   starting has not been checked separately.

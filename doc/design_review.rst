@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, with no simulation.
+The ten faults it found are kept below in the project's own words, with the fix taken and the
+test or run that covers each. A figure marked "not yet run" has no run behind it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - A detector DC-coupled to out (0.2 to 0.4 V) never forward-biases an npn13G2 junction, so
+       both comparator inputs sit at ground and the search decides on offset alone.
+     - out is coupled through matched cap_cmim into a signal peak detector and an idle replica,
+       both biased from one shared feed, with the base-emitter junction of an npn13G2 as the
+       diode. The StrongARM has a PMOS input pair for inputs near 0.1 V.
+     - detector bench at tt, slow_cold and fast_hot (threshold and levels in the README); macro
+       at tt for cores_trimmed.
+   * - R2
+     - high
+     - Trimming at mid vtune left the top of each band near 400 mVpp and the Vce budget over
+       1.5 V.
+     - The frequency rises with vtune and the trim runs at vtune 1.1 V. The threshold sits near
+       500 mVpp at tt. C1/(C1+C2) is 0.4, which also lowers the emitter share of the swing.
+     - macro, amplitude at five vtune points; vce_peak at 1.32 V not yet run.
+   * - R3
+     - high
+     - With the emitter at DC ground the average current grows with the oscillation until the
+       collector clamps, so the code does not set the amplitude.
+     - An rppd in series with each emitter choke gives about 114 ohm of return, and the replica
+       carries twice that on half the emitters.
+     - core bench over code at tt (amplitude rises smoothly with code); fast_hot at 1.32 V not
+       yet run.
+   * - R4
+     - high
+     - vfix hung from vcc through an NMOS sink and followed it volt for volt.
+     - vfix is a PMOS mirror of iref into an rppd to ground, on its own weak-inversion mirror.
+     - ref_bias bench, vfix slope 0.030, 0.048 and 0.030 V/V at tt, slow_cold and fast_hot
+       over 1.08 to 1.32 V (schematic).
+   * - R5
+     - high
+     - The switch that grounded an idle follower base saw the running collector swing, 1.56 to
+       1.65 V at 1.32 V.
+     - Follower bases are switched at the DC end of their rppd bias resistors.
+     - ef_buffer bench, largest peak across any sg13_lv terminal pair 1.24, 1.21 and 1.35 V at
+       tt, slow_cold and fast_hot (schematic).
+   * - R6
+     - high
+     - A 25 to 32 pF base bypass charged from 0.5 mA takes 54 to 74 ns, so start-up misses
+       50 ns.
+     - A 4 nH coil halves the capacitors again, and the replica runs at half the core current.
+     - macro.t90_max_ns; slow_cold not yet run.
+   * - R7
+     - high
+     - At 0.75 mA an emitter the collector-base junction has no headroom at slow_cold.
+     - Ten emitters run near 0.25 mA each at tt.
+     - core bench at slow_cold not yet run with the present cells.
+   * - R8
+     - medium
+     - A 20 mV supply step under trapezoidal integration reads as several MHz/V.
+     - Pushing has its own deck without the logic, steps 60 mV within the supply range, and
+       holds the time step under a period over 200.
+     - pushing, not yet run.
+   * - R9
+     - medium
+     - Sixteen macro runs a landing at 10 CPU-minutes each exceed the CI aim.
+     - macro prints its CPU time.
+     - macro at tt (README).
+   * - R10
+     - medium
+     - cap_cmim moves 20% between bcs and wcs, not 10%.
+     - The bands are to be placed again from the corner spread of the first cut.
+     - macro at the three corners, not yet run.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - Amplitude was checked only at the vtune ends, while the varactor's loss can peak between
+       them and cut the swing by about a fifth.
+     - high
+     - The macro bench measures the held code at vtune 1.1, 0.85, 0.6, 0.35 and 0.1 V, and
+       amp_min_mvpp is the lowest of them.
+     - macro at tt.
+   * - One pass output served two separately trimmed cores, so a failed low core could read
+       pass beside a passing high core.
+     - high
+     - The logic keeps code, done and pass for each core and drives all three from sel. A
+       search or a load clears the done and pass of its own core.
+     - logic testbench, fail then pass and pass then fail, in both core orders.
