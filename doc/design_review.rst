@@ -100,3 +100,76 @@ Second reading of the plan
      - The logic keeps code, done and pass for each core and drives all three from sel. A
        search or a load clears the done and pass of its own core.
      - logic testbench, fail then pass and pass then fail, in both core orders.
+
+Review of the changed plan
+--------------------------
+
+The plan as built (4 nH coil, C1/(C1+C2) of 0.4, PMOS varactor, vfix from a PMOS mirror, replica
+at half the core current, amplitude at five vtune points) was reviewed again in the same way,
+with single-device runs on the kit's model cards. Its faults stand below. Where no fix is named,
+the row is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - high
+     - At slow_cold ten emitters at 2.5 mA need 0.88 V of Vbe and 0.26 V across the emitter
+       return, so the base must sit at 1.14 V on a 1.08 V supply. With 0.1 V left to the mirror
+       the core draws 1.14 mA and the search ends on 31 with pass low.
+     - None yet. A lower divider capacitance or a switched emitter-return bank with the base
+       near vcc are the candidates, and either changes the plan.
+     - macro and core bench at slow_cold, not yet run.
+   * - C2
+     - high
+     - A simple PMOS mirror left vfix moving 0.17 to 0.65 V/V with vcc, which gives 68 to
+       172 MHz/V of pushing at mid vtune. At fast_hot vfix near 0.85 V puts the varactor in
+       accumulation at vtune 1.1 V.
+     - vfix has its own weak-inversion mirror, 0.030 to 0.048 V/V over the supply range and
+       0.066 V/V from 1.08 to 1.14 V at slow_cold. The accumulation case is open.
+     - ref_bias bench at three corners; pushing not yet run.
+   * - C3
+     - high
+     - The high core's top edge at tt has 2% of margin, and wcs capacitors with the cold HBT
+       take it to 2.97 to 3.00 GHz at slow_cold.
+     - None yet. The bands are to be placed from the measured corner spread.
+     - macro at slow_cold, not yet run.
+   * - C4
+     - medium
+     - The replica and DAC budget of 1.2 mA cannot hold at a 2.5 mA core, and the whole macro
+       is nearer 6 mA than 5 mA.
+     - None yet. The budget is to be restated from the macro's current.
+     - macro.idd_ma at tt.
+   * - C5
+     - medium
+     - At slow_cold out rests near 0.2 to 0.3 V and the follower gain falls to 0.63 to 0.79.
+     - None yet.
+     - ef_buffer bench, gain 0.63 at slow_cold (schematic).
+   * - C6
+     - medium
+     - A detector that droops too slowly reads "above" for every trial after a strong one.
+     - The bleed discharges the peak node within about 16 ns of a drop from 560 to 400 mVpp.
+     - detector bench, fall time at tt.
+   * - C7
+     - medium
+     - The macro at a period over 100 and ten mismatch samples at every corner far exceed the
+       CI aim, and the pushing steps wait on a 120 ns varactor bias settle.
+     - None yet. macro prints its CPU time.
+     - macro at tt.
+   * - C8
+     - low
+     - Peak Vce at fast_hot is 1.26 to 1.32 V, not the 1.2 V budget.
+     - None yet. The 1.5 V row still holds in this estimate.
+     - macro at 1.32 V, not yet run.
+   * - C9
+     - medium
+     - The 15% margin between the threshold and 400 mVpp must cover a mid-band dip of unknown
+       size. The kit's varactor shows a Q above 5000 at 2.8 GHz, so the dip cannot come from
+       varactor loss alone.
+     - amp_min_mvpp takes the lowest of the five vtune points.
+     - macro at tt.

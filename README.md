@@ -30,7 +30,7 @@ Figures are from the schematic, with estimated wire loads, at the corner named.
 
 | Figure | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| detector trip, mVpp at out | 499 | not yet run with the final taps | not yet run with the final taps | detector |
+| detector trip, mVpp at out | 499 | not yet run with the present taps | not yet run with the present taps | detector |
 | detector settle after a step, ns (fall, rise) | 15.8, 15.8 | | | detector |
 | vfix, V | 0.860 | 0.926 | 0.784 | ref_bias |
 | vfix slope over 1.08 to 1.32 V, V/V | 0.030 | 0.048 | 0.030 | ref_bias |
