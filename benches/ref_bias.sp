@@ -1,7 +1,8 @@
 ref_bias outputs against supply
 
 * reference diode at the iref node, as in bias_dac
-isource 0 iref dc 20u
+* the step is for the transient alone, op and dc see 20 uA
+isource 0 iref dc 20u pwl(0 0 1n 0 1.2n 20u)
 rshunt iref 0 1meg
 xdiode1 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdiode2 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -32,8 +33,22 @@ let vfix_slope_v_per_v = (v(vfix)[length(v(vfix))-1] - v(vfix)[0])/0.24
 let vfix_slope_max_v_per_v = vecmax(deriv(v(vfix)))
 let vfix_headroom_v = 1.08 - v(vfix)[0]
 * the pushing bench's first step at slow_cold
-let vfix_slope_low_v_per_v = (v(vfix)[6] - v(vfix)[0])/0.06
+meas dc vfix_at_114 find v(vfix) at=1.14
+let vfix_slope_low_v_per_v = (vfix_at_114 - v(vfix)[0])/0.06
 
 print vfix_slope_v_per_v vfix_slope_max_v_per_v vfix_slope_low_v_per_v vfix_headroom_v
+
+* settling after iref steps on
+* the vfix mirror's gates hold about 0.3 nF, so this takes microseconds
+tran 10n 30u
+meas tran vfix_final find v(vfix) at=30u
+meas tran detn_final find v(detn) at=30u
+let vfix_90 = 0.9*vfix_final
+let detn_90 = 0.9*detn_final
+meas tran t_vfix_90 when v(vfix)=vfix_90 rise=1
+meas tran t_detn_90 when v(detn)=detn_90 rise=1
+let vfix_settle_us = 1e6*t_vfix_90
+let detn_settle_us = 1e6*t_detn_90
+print vfix_settle_us detn_settle_us
 .endc
 .end

@@ -3,7 +3,7 @@
 * shared base bias
 * 0.4 of the ref_bias mirror, 3.8 uA
 xfeed feed vdet vcc vcc sg13_lv_pmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
-* the followers' vbe plus about 0.1 V, so both peak nodes rest near 0.13 V
+* the followers' vbe plus about 0.1 V, so both peak nodes rest near 0.12 V
 xref_diode feed feed ref_low gnd npn13G2 Nx=1
 * 24 kohm, 90 mV at 3.8 uA, kept low for the feed's headroom at slow_cold
 xref_resistor ref_low gnd gnd rppd w=1u l=92u b=0
@@ -30,9 +30,9 @@ xrep_couple gnd rep_base cap_cmim w=5u l=5u
 xrep_bias feed rep_base gnd rppd w=0.5u l=100u b=0
 xrep_follow vcc rep_base rep_peak gnd npn13G2 Nx=1
 xrep_hold rep_peak gnd cap_cmim w=8u l=8u
-* same bleed, tapped at 0.77 for detn, which sets the threshold near 500 mVpp at tt
-xrep_top rep_peak detn gnd rppd w=0.5u l=45u b=0
-xrep_bottom detn gnd gnd rppd w=0.5u l=147u b=0
+* same bleed, tapped at 0.69 for detn, which sets the threshold near 440 mVpp at tt in the macro
+xrep_top rep_peak detn gnd rppd w=0.5u l=59u b=0
+xrep_bottom detn gnd gnd rppd w=0.5u l=133u b=0
 xrep_tap_cap detn gnd cap_cmim w=14u l=14u
 
 * wire estimate

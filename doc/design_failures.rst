@@ -45,3 +45,12 @@ Idle follower oscillation
    choke, the follower oscillated near 3.9 GHz. The macro always has the idle core on that node,
    and the bench now terminates it the same way. The follower's stability with its core still
    starting has not been checked separately.
+
+Bias still settling during the trim
+   The first macro runs stepped iref on at 1 ns and began the trim at 60 ns. The vfix mirror's
+   gates hold about 0.3 nF and settle from 10 uA, so vfix needs about 5 us and the detector
+   taps about 1 us (ref_bias bench at tt). During the trim both detector taps sat near
+   -40 mV, the comparator read noise, and the low core held code 1 with pass high and no
+   oscillation. iref is a bench reference that runs before the macro is powered, so the
+   benches now start with iref settled, and the ref_bias bench prints the settling time after
+   iref steps on.

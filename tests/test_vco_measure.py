@@ -119,6 +119,13 @@ class Figures(unittest.TestCase):
         found = vco_measure.settle_time(t, grow, 0.0, 35e-9, 40e-9)
         self.assertAlmostEqual(found, tau * np.log(10), delta=0.6e-9)
 
+    def test_edge_passage_is_no_window(self):
+        # a 0 to 2 edge of 10 ps with one time point on it, which reads 1, then a real window of 1
+        time = np.array([0, 5e-9, 5.000005e-9, 5.00001e-9, 15e-9, 15.00001e-9, 20e-9, 20.00001e-9, 30e-9])
+        mark = np.array([0, 0, 1.0, 2, 2, 0, 0, 1, 1])
+        self.assertEqual(vco_measure.windows(time, mark, 1), [(20.00001e-9, 30e-9)])
+        self.assertEqual(vco_measure.windows(time, mark, 2), [(5.00001e-9, 15e-9)])
+
     def test_failed_trim_counts(self):
         schedule = standard()
         for piece in schedule.pieces:

@@ -24,8 +24,12 @@ def need(waves, *names):
     return [waves[name] for name in names]
 
 
-def windows(time, mark, level):
-    """(start, end) of each stretch where mark sits at level."""
+def windows(time, mark, level, least=1e-9):
+    """(start, end) of each stretch where mark sits at level for at least least seconds.
+
+    mark's edges take 10 ps, so a time point on a 0 to 2 edge can read 1; such a passage is
+    shorter than least and is no window.
+    """
     inside = np.abs(mark - level) < 0.25
     edges = np.flatnonzero(np.diff(inside.astype(int)))
     starts = [time[i + 1] for i in edges if not inside[i]]
@@ -34,7 +38,7 @@ def windows(time, mark, level):
         starts.insert(0, time[0])
     if inside[-1]:
         ends.append(time[-1])
-    return list(zip(starts, ends))
+    return [(start, end) for start, end in zip(starts, ends) if end - start >= least]
 
 
 def rising(time, signal, level):
