@@ -1,12 +1,8 @@
 amplitude detector and comparator, threshold and step response
 
-* reference diode at the iref node, as in bias_dac
+* reference current into the bias_dac diode
 isource 0 iref dc 20u
-rshunt iref 0 1meg
-xdiode1 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode2 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode3 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode4 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.include iref_diode.inc
 
 * blocks under test
 vcc vcc 0 {vdd}

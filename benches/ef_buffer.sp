@@ -44,10 +44,7 @@ xdut col_low col_high en_low en_high out vbuf 0 ef_buffer
 * divider input and detector
 xload out 0 cap_cmim w=8.16u l=8.16u
 iref 0 iref dc 20u
-xdiode1 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode2 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode3 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode4 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.include iref_diode.inc
 xref iref vfix vdet vdd 0 ref_bias
 xdet out vdet detp detn vdd 0 amp_detector
 

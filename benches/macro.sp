@@ -5,6 +5,8 @@ samtrimvco whole macro: trim each core with the logic, then measure over vtune a
 
 * schedule, ns
 * each core: enable, trim, five vtune points, then two start-ups
+* vtune settles with the base through the varactor block over about 100 ns, so the middle
+* points are read at about 0.93, 0.71, 0.48 and 0.24 V rather than at the steps' targets
 .param t_core=1000 t_en=20 t_start=60 t_done=620 t_point=30 t_settle=20 t_window=10
 .param t_off=30 t_startup=75 t_final=63
 .param t_pts={t_done} t_su1={t_done+5*t_point} t_su2={t_su1+t_off+t_startup}

@@ -25,9 +25,14 @@ def compose(name, folder, params):
     body = []
     for line in lines[1:]:
         match = re.match(r"\.include\s+(\S+)", line)
+        if match and match[1].endswith(".inc"):
+            # the bench's own includes are copied in, since they name the logic image under $ROOT
+            body += (BENCHES / match[1]).read_text().split("\n")
+            continue
         if match:
             line = f".include {(BENCHES / match[1]).resolve()}"
-        body.append(line.replace("$ROOT/build/rtl/trim_logic.vvp", "./trim_logic.vvp"))
+        body.append(line)
+    body = [line.replace("$ROOT/build/rtl/trim_logic.vvp", "./trim_logic.vvp") for line in body]
     cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", f".include {cells}"]
     tail = [f".param {key}={value}" for key, value in params.items()]

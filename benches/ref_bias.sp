@@ -1,13 +1,9 @@
 ref_bias outputs against supply
 
-* reference diode at the iref node, as in bias_dac
+* reference current into the bias_dac diode
 * the step is for the transient alone, op and dc see 20 uA
 isource 0 iref dc 20u pwl(0 0 1n 0 1.2n 20u)
-rshunt iref 0 1meg
-xdiode1 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode2 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode3 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdiode4 iref iref 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.include iref_diode.inc
 
 * block under test, swept from 1.08 V to 1.32 V
 vcc vcc 0 {vdd}

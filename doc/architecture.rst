@@ -148,7 +148,7 @@ Budgets
      - 2.5 mA
      -
    * - out at the trim point
-     - threshold near 500 mVpp at tt
+     - threshold near 440 mVpp at tt
      - amplitude 400 mVpp at every vtune
    * - peak Vce at 1.32 V
      - 1.2 V
@@ -197,8 +197,11 @@ The detector diodes are the base-emitter junctions of npn13G2 devices with their
 vcc, so that each peak node is an emitter with a hold capacitor and a bleed resistor. A diode
 made by tying base and collector loaded the coupled node with its collector-substrate
 capacitance. The shared feed sets both bases at a diode drop plus about 90 mV, so both peak nodes
-rest near 0.12 V. detp is tapped at 0.40 of the signal bleed and detn at 0.77 of the replica
-bleed, which sets the threshold.
+rest near 0.12 V. detp is tapped at 0.40 of the signal bleed and detn at 0.69 of the replica
+bleed, which sets the threshold near 440 mVpp at out in the macro at tt. The detector bench
+trips about 30 mVpp lower (411 mVpp at tt), because its drive is a pure sine and the detector
+sees only the positive peak. In the macro at tt with code 22 held, out rises 209 mV above its
+mean and falls 235 mV below it (the macro deck cut short after the low core's trim, schematic).
 
 The replica carries half the core's current, not a small fraction. The base has about 20 pF to
 charge at each enable (bypass and gate-side block), and the replica's mirror output is the only

@@ -54,3 +54,31 @@ Bias still settling during the trim
    oscillation. iref is a bench reference that runs before the macro is powered, so the
    benches now start with iref settled, and the ref_bias bench prints the settling time after
    iref steps on.
+
+Tuning curve turns over below the top of vtune
+   With vfix at 0.86 V the varactor's well sits only 0.24 V under the gate at vtune 1.1 V, and
+   the PMOS varactor rises into accumulation above about vtune 0.7 V. In the macro at tt the low
+   core runs at 2811 MHz at vtune 1.1 V and 2853 MHz near 0.7 V, and the high core at 3065 and
+   3111 MHz. The smallest swing is then near 0.7 V, not at the trim point, and the high core
+   gives 389 mVpp there after a trim that cleared the threshold at 1.1 V (macro, tt, schematic,
+   with vtune not yet settled at the middle points). The fix needs vfix about 0.15 V higher or a
+   varactor bias that does not come from vcc, which is a change to the plan and is not yet
+   made.
+
+Detector offset under mismatch
+   With detp tapped at 0.40 of the signal peak, an offset of a few millivolts at the
+   comparator moves the threshold at out by tens of mVpp. Over ten mismatch samples of the
+   detector bench at tt, eight tripped between 405 and 496 mVpp against 411 mVpp nominal, and
+   two gave no trip inside the bench's ramp. In the macro the same spread trims some samples
+   below 400 mVpp and leaves others on code 31 with pass low. An attempt to compare the signal
+   tap with the untapped replica peak node failed, because the follower rectified the
+   comparator's kickback and raised the replica node from about 0.12 to 0.17 V. The detector
+   needs a smaller offset referred to out, from a larger signal at the comparator or a
+   comparator with offset storage, and is listed as open.
+
+Longer vtune points in the macro bench
+   vtune settles at the pin over about 100 ns after each step, because the gate-side block
+   couples the step into the base, which recovers slowly. A schedule with 60 ns a point stopped
+   at 2.07 us in both tt runs, with a time step too small in the high follower when the high
+   core was disabled at vtune 0.1 V. The bench keeps 30 ns a point and reads the middle points
+   at about 0.93, 0.71, 0.48 and 0.24 V, and this is on the pending list.

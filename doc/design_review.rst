@@ -27,8 +27,9 @@ test or run that covers each. A figure marked "not yet run" has no run behind it
      - Trimming at mid vtune left the top of each band near 400 mVpp and the Vce budget over
        1.5 V.
      - The frequency rises with vtune and the trim runs at vtune 1.1 V. The threshold sits near
-       500 mVpp at tt. C1/(C1+C2) is 0.4, which also lowers the emitter share of the swing.
-     - macro, amplitude at five vtune points; vce_peak at 1.32 V not yet run.
+       440 mVpp at tt. C1/(C1+C2) is 0.4, which also lowers the emitter share of the swing.
+     - macro, amplitude at five vtune points; peak Vce at 1.32 V is 1.16, 1.10 and 1.21 V at
+       tt, slow_cold and fast_hot (signoff run in CI, schematic).
    * - R3
      - high
      - With the emitter at DC ground the average current grows with the oscillation until the
@@ -55,12 +56,13 @@ test or run that covers each. A figure marked "not yet run" has no run behind it
      - A 25 to 32 pF base bypass charged from 0.5 mA takes 54 to 74 ns, so start-up misses
        50 ns.
      - A 4 nH coil halves the capacitors again, and the replica runs at half the core current.
-     - macro.t90_max_ns; slow_cold not yet run.
+     - macro, t90 of 34.6, 26.6 and 37.6 ns at tt, slow_cold and fast_hot (signoff run in CI,
+       schematic).
    * - R7
      - high
      - At 0.75 mA an emitter the collector-base junction has no headroom at slow_cold.
      - Ten emitters run near 0.25 mA each at tt.
-     - core bench at slow_cold not yet run with the present cells.
+     - macro at slow_cold: both cores end on code 31 with pass low, which is case C1 below.
    * - R8
      - medium
      - A 20 mV supply step under trapezoidal integration reads as several MHz/V.
@@ -71,12 +73,14 @@ test or run that covers each. A figure marked "not yet run" has no run behind it
      - medium
      - Sixteen macro runs a landing at 10 CPU-minutes each exceed the CI aim.
      - macro prints its CPU time.
-     - macro at tt (README).
+     - macro prints 16 to 25 CPU-minutes a run (signoff run in CI), which is case C7 below.
    * - R10
      - medium
      - cap_cmim moves 20% between bcs and wcs, not 10%.
      - The bands are to be placed again from the corner spread of the first cut.
-     - macro at the three corners, not yet run.
+     - macro at the three corners: the low core reaches 2384 to 2552 MHz and the high core
+       3075 to 3160 MHz, so both band edges hold with the first-cut placement (signoff run in
+       CI, schematic).
 
 Second reading of the plan
 --------------------------
@@ -93,7 +97,8 @@ Second reading of the plan
      - high
      - The macro bench measures the held code at vtune 1.1, 0.85, 0.6, 0.35 and 0.1 V, and
        amp_min_mvpp is the lowest of them.
-     - macro at tt.
+     - macro at tt: the weakest point is near vtune 0.7 V, 389 mVpp for the high core, from a
+       turnover of the tuning curve rather than varactor loss. The amplitude row is open.
    * - One pass output served two separately trimmed cores, so a failed low core could read
        pass beside a passing high core.
      - high
@@ -124,7 +129,8 @@ the row is on the pending list.
        the core draws 1.14 mA and the search ends on 31 with pass low.
      - None yet. A lower divider capacitance or a switched emitter-return bank with the base
        near vcc are the candidates, and either changes the plan.
-     - macro and core bench at slow_cold, not yet run.
+     - macro at slow_cold: both cores end on code 31 with 132 and 187 mVpp (signoff run in CI,
+       schematic).
    * - C2
      - high
      - A simple PMOS mirror left vfix moving 0.17 to 0.65 V/V with vcc, which gives 68 to
@@ -138,13 +144,14 @@ the row is on the pending list.
      - The high core's top edge at tt has 2% of margin, and wcs capacitors with the cold HBT
        take it to 2.97 to 3.00 GHz at slow_cold.
      - None yet. The bands are to be placed from the measured corner spread.
-     - macro at slow_cold, not yet run.
+     - macro at slow_cold: the high core reaches 3075 MHz, so this case did not hold in the
+       macro (signoff run in CI, schematic).
    * - C4
      - medium
      - The replica and DAC budget of 1.2 mA cannot hold at a 2.5 mA core, and the whole macro
        is nearer 6 mA than 5 mA.
      - None yet. The budget is to be restated from the macro's current.
-     - macro.idd_ma at tt.
+     - macro draws 6.2 mA at tt after trim (signoff run in CI, schematic).
    * - C5
      - medium
      - At slow_cold out rests near 0.2 to 0.3 V and the follower gain falls to 0.63 to 0.79.
@@ -165,11 +172,13 @@ the row is on the pending list.
      - low
      - Peak Vce at fast_hot is 1.26 to 1.32 V, not the 1.2 V budget.
      - None yet. The 1.5 V row still holds in this estimate.
-     - macro at 1.32 V, not yet run.
+     - macro at 1.32 V: 1.16, 1.10 and 1.21 V at tt, slow_cold and fast_hot (signoff run in
+       CI, schematic).
    * - C9
      - medium
      - The 15% margin between the threshold and 400 mVpp must cover a mid-band dip of unknown
        size. The kit's varactor shows a Q above 5000 at 2.8 GHz, so the dip cannot come from
        varactor loss alone.
      - amp_min_mvpp takes the lowest of the five vtune points.
-     - macro at tt.
+     - macro at tt: the lowest point is near vtune 0.7 V, where the tuning curve peaks, and
+       the high core gives 389 mVpp there. The amplitude row is open.
