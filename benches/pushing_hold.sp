@@ -8,7 +8,7 @@ samtrimvco pushing, second run: each core held at its trimmed code, supply stepp
 .param vdd_step={vdd < 1.29 ? vdd+0.06 : vdd-0.06}
 
 * schedule, ns
-.param t_core=120 t_en=5 t_first=45 t_step=70 t_second=95 t_window=20
+.param t_core=130 t_en=5 t_first=45 t_step=70 t_second=95 t_window=20
 
 vvdd vdd 0 pwl(0 {vdd} {t_step*1n} {vdd} {t_step*1n+2n} {vdd_step}
 + {(t_core-5)*1n} {vdd_step} {(t_core-3)*1n} {vdd}

@@ -213,8 +213,10 @@ Benches
 Benches are plain ngspice decks in ``benches/``, with the signoff configuration in
 ``signoff/samtrimvco.toml``. The whole-macro bench ``macro`` enables the low core with no
 initial condition at vtune 1.1 V, runs the trim with the logic in d_cosim, and then measures the
-held code at vtune 1.1, 0.85, 0.6, 0.35 and 0.1 V. The points through the middle of the range
-catch a dip in amplitude where the varactor changes state. It then disables the core, enables it
+held code after vtune steps to 1.1, 0.85, 0.6, 0.35 and 0.1 V. The points through the middle
+of the range catch a dip in amplitude where the varactor changes state. vtune settles at the pin
+over about 100 ns, because the step couples through the gate-side block into the base, so the
+points after the first are read at about 0.93, 0.71, 0.48 and 0.24 V. It then disables the core, enables it
 again and measures the start-up at vtune 0.1 V and then at 1.1 V, and repeats all of it for the
 high core. ``benches/post/vco_measure.py`` reads the waveforms that the deck writes and prints
 cores_trimmed, f_low_min_mhz, f_high_max_mhz, overlap_mhz, t90_max_ns, amp_min_mvpp,
