@@ -82,3 +82,11 @@ Longer vtune points in the macro bench
    at 2.07 us in both tt runs, with a time step too small in the high follower when the high
    core was disabled at vtune 0.1 V. The bench keeps 30 ns a point and reads the middle points
    at about 0.93, 0.71, 0.48 and 0.24 V, and this is on the pending list.
+
+Pushing bench schedule
+   The held-code run of the pushing bench first placed its second window across the moment the
+   core is disabled, and vco_measure.py stopped on fewer than 50 periods. The core now stays on
+   until 5 ns after the window. The run then gave 2188 MHz/V at tt, but the frequency drifts by
+   47 MHz before the supply step and by 100 MHz after it while the base and the varactor bias
+   settle, so the figure measures the settling as much as the supply. The run needs several
+   hundred nanoseconds a core, and the row is open.

@@ -68,12 +68,12 @@ test or run that covers each. A figure marked "not yet run" has no run behind it
      - A 20 mV supply step under trapezoidal integration reads as several MHz/V.
      - Pushing has its own deck without the logic, steps 60 mV within the supply range, and
        holds the time step under a period over 200.
-     - pushing, not yet run.
+     - pushing at tt gives 2188 MHz/V from a run that has not settled, and the row is open.
    * - R9
      - medium
      - Sixteen macro runs a landing at 10 CPU-minutes each exceed the CI aim.
      - macro prints its CPU time.
-     - macro prints 16 to 25 CPU-minutes a run (signoff run in CI), which is case C7 below.
+     - macro prints 14 to 17 CPU-minutes a run (signoff run in CI), which is case C7 below.
    * - R10
      - medium
      - cap_cmim moves 20% between bcs and wcs, not 10%.
@@ -156,7 +156,7 @@ the row is on the pending list.
      - medium
      - At slow_cold out rests near 0.2 to 0.3 V and the follower gain falls to 0.63 to 0.79.
      - None yet.
-     - ef_buffer bench, gain 0.63 at slow_cold (schematic).
+     - ef_buffer bench, gain 0.64 at slow_cold (schematic).
    * - C6
      - medium
      - A detector that droops too slowly reads "above" for every trial after a strong one.

@@ -45,7 +45,7 @@ and HBT. fast_hot is ff, 1.32 V and 105 C with bcs passives and HBT.
 | peak Vce at 1.32 V, V | at most 1.5 | 1.16 | 1.10 | 1.21 |
 | supply current after trim, mA | at most 11 | 6.2 | | |
 | phase noise at 1 MHz, Leeson estimate, dBc/Hz (stretch) | at most -110 | -112.2 | -105.3 | -114.7 |
-| supply pushing, MHz/V | at most 40 | not measured | not measured | not measured |
+| supply pushing at mid vtune, MHz/V (bias not settled) | at most 40 | 2188 | 2575 | 503 |
 
 Over ten mismatch samples at tt the worst amplitude after trim is 255 mVpp, and six samples
 leave the low core on code 31 with pass low.
@@ -55,11 +55,14 @@ leave the low core on code 31 with pass low.
 | low core band, MHz | 2486 to 2853 | 2384 to 2819 | 2552 to 2898 |
 | high core band, MHz | 2697 to 3111 | 2591 to 3075 | 2782 to 3160 |
 | code held, low and high core | 22, 13 | 31, 31 | 12, 9 |
-| CPU time of one run, s | 1116 | 958 | 1150 |
+| CPU time of one run, s | 989 | 848 | 999 |
 
-The plan holds a macro run to 4 CPU-minutes. One run takes 16 to 25 CPU-minutes, four to six
-times over, because the deck holds the time step at 8 ps, about a 45th of a period, over 2 us
+The plan holds a macro run to 4 CPU-minutes. One run takes 14 to 17 CPU-minutes in the CI run,
+about four times over, because the deck holds the time step at 8 ps, about a 45th of a period, over 2 us
 of simulated time. The whole of `.ci/run` took 45 minutes of wall time on 8 cores against an aim of 30.
+
+The pushing figures come from a held-code run that is too short for the base and varactor
+bias to settle, so they measure that settling as much as the supply. The row is open.
 
 | Block figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
@@ -68,8 +71,8 @@ of simulated time. The whole of `.ci/run` took 45 minutes of wall time on 8 core
 | vfix, V | 0.860 | 0.926 | 0.784 | ref_bias |
 | vfix slope over 1.08 to 1.32 V, V/V | 0.030 | 0.048 | 0.030 | ref_bias |
 | vfix settling after iref steps on, us | 5.5 | | | ref_bias |
-| follower out DC level, V | 0.441 | 0.305 | 0.617 | ef_buffer |
-| follower gain at 2.8 GHz | 0.81 | 0.63 | 0.88 | ef_buffer |
+| follower out DC level, V | 0.439 | 0.302 | 0.616 | ef_buffer |
+| follower gain at 2.8 GHz | 0.82 | 0.64 | 0.88 | ef_buffer |
 | peak across any sg13_lv device in band_switch, V | 1.24 | 1.21 | 1.35 | ef_buffer |
 
 The detector bench drives out with a pure sine. In the macro the threshold sits about 30 mVpp
