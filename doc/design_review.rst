@@ -73,7 +73,7 @@ test or run that covers each. A figure marked "not yet run" has no run behind it
      - medium
      - Sixteen macro runs a landing at 10 CPU-minutes each exceed the CI aim.
      - macro prints its CPU time.
-     - macro prints 14 to 17 CPU-minutes a run (signoff run in CI), which is case C7 below.
+     - macro prints 12 to 17 CPU-minutes a run (signoff run in CI), which is case C7 below.
    * - R10
      - medium
      - cap_cmim moves 20% between bcs and wcs, not 10%.

@@ -47,6 +47,11 @@ and HBT. fast_hot is ff, 1.32 V and 105 C with bcs passives and HBT.
 | phase noise at 1 MHz, Leeson estimate, dBc/Hz (stretch) | at most -110 | -112.2 | -105.3 | -114.7 |
 | supply pushing at mid vtune, MHz/V (bias not settled) | at most 40 | 2188 | 2575 | 503 |
 
+vtune is still settling when the macro bench reads its points after the first, so the last
+point is taken at about 0.24 V at the pin rather than 0.1 V. The lowest frequencies above are
+therefore higher than those at 0.1 V, and the amplitude is read at about 0.93, 0.71, 0.48 and
+0.24 V.
+
 Over ten mismatch samples at tt the worst amplitude after trim is 255 mVpp, and six samples
 leave the low core on code 31 with pass low.
 
@@ -55,11 +60,12 @@ leave the low core on code 31 with pass low.
 | low core band, MHz | 2486 to 2853 | 2384 to 2819 | 2552 to 2898 |
 | high core band, MHz | 2697 to 3111 | 2591 to 3075 | 2782 to 3160 |
 | code held, low and high core | 22, 13 | 31, 31 | 12, 9 |
-| CPU time of one run, s | 989 | 848 | 999 |
+| CPU time of one run, s | 864 | 734 | 871 |
 
-The plan holds a macro run to 4 CPU-minutes. One run takes 14 to 17 CPU-minutes in the CI run,
-about four times over, because the deck holds the time step at 8 ps, about a 45th of a period, over 2 us
-of simulated time. The whole of `.ci/run` took 45 minutes of wall time on 8 cores against an aim of 30.
+The plan holds a macro run to 4 CPU-minutes. One run takes 12 to 17 CPU-minutes in the CI
+run, three to four times over, because the deck holds the time step at 8 ps, about a 45th of a
+period, over 2 us of simulated time. The whole of `.ci/run` took 44 minutes (2614 s) of wall
+time on 8 cores against an aim of 30.
 
 The pushing figures come from a held-code run that is too short for the base and varactor
 bias to settle, so they measure that settling as much as the supply. The row is open.
