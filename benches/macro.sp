@@ -19,12 +19,7 @@ xdut iref vtune sel en code4 code3 code2 code1 code0 clk cmp out vdd 0 samtrimvc
 * divider load, 100 fF
 xload out 0 cap_cmim w=8.16u l=8.16u
 
-* reference current, 20 uA with a 1 Mohm shunt and pad capacitance
-* iref is on from the operating point, as it is before the macro is powered up. ref_bias
-* takes about 5 us to settle from a cold iref (ref_bias bench), far longer than a trim.
-iref 0 iref dc 20u
-rref iref 0 1meg
-cref iref 0 200f
+.include iref_source.inc
 
 * clock, 100 MHz through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)

@@ -15,10 +15,7 @@ vvdd vdd 0 {vdd}
 xdut iref vtune sel en code4 code3 code2 code1 code0 clk cmp out vdd 0 samtrimvco
 xload out 0 cap_cmim w=8.16u l=8.16u
 
-* reference current
-iref 0 iref 20u
-rref iref 0 1meg
-cref iref 0 200f
+.include iref_source.inc
 
 * comparator clock held low
 vclk clk_src 0 0

@@ -16,11 +16,7 @@ vvdd vdd 0 pwl(0 {vdd} {t_step*1n} {vdd} {t_step*1n+2n} {vdd_step}
 xdut iref vtune sel en code4 code3 code2 code1 code0 clk cmp out vdd 0 samtrimvco
 xload out 0 cap_cmim w=8.16u l=8.16u
 
-* iref is on from the operating point, as it is before the macro is powered up. ref_bias
-* takes about 5 us to settle from a cold iref (ref_bias bench), far longer than a trim.
-iref 0 iref dc 20u
-rref iref 0 1meg
-cref iref 0 200f
+.include iref_source.inc
 
 * comparator clock stopped
 vclk clk_src 0 0
