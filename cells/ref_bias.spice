@@ -42,8 +42,8 @@ xfix_diode fix_gate fix_gate vcc vcc sg13_lv_pmos w=1280u l=16u ng=40 as=252.8p 
 xfix_out vfix fix_gate vcc vcc sg13_lv_pmos w=1280u l=16u ng=40 as=252.8p ad=243.2p ps=1359.8u pd=1295.2u
 
 * varactor bias
-* 0.86 V at tt from 10 uA, the highest that keeps vfix under 0.05 V/V at slow_cold
-xload vfix gnd gnd rppd w=1u l=354u b=0
+* about 0.2 V at tt from 10 uA, for the nmos varactor
+xload vfix gnd gnd rppd w=1u l=82u b=0
 * 1 pF bypass
 xbypass vfix gnd cap_cmim w=26u l=26u
 
