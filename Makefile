@@ -1,23 +1,34 @@
 CONFIG := signoff/samtrimvco.toml
 CORNER ?= tt
 PYTHON ?= python3
+VDD_tt := 1.2
+VDD_slow_cold := 1.08
+VDD_fast_hot := 1.32
+
+# crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_low_bcs,ss_hot_low_wcs,ss_hot_low_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_cold_high_bcs,ff_cold_high_wcs,ss_cold_high_wcs
+BENCH ?= core
 
 include mk/logic.mk
 
-.PHONY: all build macro test test-measure signoff pending clean \
-	core dac detector ref_bias ef_buffer trim_cosim pushing phase_noise
+.PHONY: all build macro test test-measure signoff pending clean crossings \
+	core dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor
 
 all: build
 
 build: logic-build
 
-# main job: the whole macro at the typical corner
+# main job: the nominal whole macro at one corner, without mismatch samples or the 1.32 V run
 macro: build
-	signoff sim $(CONFIG) macro --corner $(CORNER)
+	signoff sim $(CONFIG) macro --corner $(CORNER) --samples 0 --at vdd=$(VDD_$(CORNER))
 
 # block and command benches, one corner each (CORNER=slow_cold and so on)
-core dac detector ref_bias ef_buffer trim_cosim pushing phase_noise: build
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+core dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# one bench at every crossing, side by side (BENCH=dac and so on)
+crossings: build
+	signoff sim crossings/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0 --out build/crossings/$(BENCH)
 
 test: test-measure test-logic
 

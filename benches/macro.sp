@@ -1,16 +1,19 @@
-samtrimvco whole macro: trim each core with the logic, then measure over vtune and start-up
+samtrimvco whole macro: trim each core at vtune 0.1 V, read both vtune ends, start up from long off
 
 .include ../cells/samtrimvco.spice
 .include trim_io.inc
 
-* schedule, ns
-* each core: enable, trim, five vtune points, then two start-ups
-* vtune settles with the base through the varactor block over about 100 ns, so the middle
-* points are read at about 0.93, 0.71, 0.48 and 0.24 V rather than at the steps' targets
-.param t_core=1000 t_en=20 t_start=60 t_done=620 t_point=30 t_settle=20 t_window=10
-.param t_off=30 t_startup=75 t_final=63
-.param t_pts={t_done} t_su1={t_done+5*t_point} t_su2={t_su1+t_off+t_startup}
-.param t_high={t_core}
+* schedule of one core, ns
+* the search starts on the clock edge at t_start and runs six trials of t_trial (WAIT_CYCLES + 2 periods)
+* en rises just after the first trial's code, so the first trial is the start-up at vtune 0.1 V
+.param t_start=55 t_trial=80 t_read=15 t_port=60 t_off=100 t_final=60
+.param t_done={t_start+6*t_trial+5}
+.param t_up={t_done+t_read}
+.param t_down={t_up+t_port+t_read}
+.param t_again={t_down+t_off}
+.param t_back={t_again+t_final+t_read}
+* the high core's slot starts on a whole clock period, so its start pulse straddles an edge
+.param t_high={10*ceil((t_back+t_port)/10)}
 
 * supply and macro
 vvdd vdd 0 {vdd}
@@ -21,46 +24,35 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 
 .include iref_source.inc
 
-* clock, 100 MHz through 50 ohm
+* clock, 100 MHz through 50 ohm, rising at 5 ns + k 10 ns
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
 * vtune through a 500 ohm source with 10 pF at the pin
-vvt vtune_src 0 pwl(
-+ 0 1.1
-+ {(t_pts+1*t_point)*1n} 1.1 {(t_pts+1*t_point)*1n+1n} 0.85
-+ {(t_pts+2*t_point)*1n} 0.85 {(t_pts+2*t_point)*1n+1n} 0.6
-+ {(t_pts+3*t_point)*1n} 0.6 {(t_pts+3*t_point)*1n+1n} 0.35
-+ {(t_pts+4*t_point)*1n} 0.35 {(t_pts+4*t_point)*1n+1n} 0.1
-+ {(t_su2+2)*1n} 0.1 {(t_su2+3)*1n} 1.1
-+ {(t_high+t_pts+1*t_point)*1n} 1.1 {(t_high+t_pts+1*t_point)*1n+1n} 0.85
-+ {(t_high+t_pts+2*t_point)*1n} 0.85 {(t_high+t_pts+2*t_point)*1n+1n} 0.6
-+ {(t_high+t_pts+3*t_point)*1n} 0.6 {(t_high+t_pts+3*t_point)*1n+1n} 0.35
-+ {(t_high+t_pts+4*t_point)*1n} 0.35 {(t_high+t_pts+4*t_point)*1n+1n} 0.1
-+ {(t_high+t_su2+2)*1n} 0.1 {(t_high+t_su2+3)*1n} 1.1 )
+vvt vtune_src 0 pwl(0 0.1
++ {t_up*1n} 0.1 {t_up*1n+1n} 1.1 {t_back*1n} 1.1 {t_back*1n+1n} 0.1
++ {(t_high+t_up)*1n} 0.1 {(t_high+t_up)*1n+1n} 1.1)
 rvt vtune_src vtune 500
 cvt vtune 0 10p
 
-* enable: trim run, then off and on for each start-up
-ven en_src 0 pwl(
-+ 0 0 {t_en*1n} 0 {t_en*1n+200p} {vdd}
-+ {t_su1*1n} {vdd} {t_su1*1n+200p} 0 {(t_su1+t_off)*1n} 0 {(t_su1+t_off)*1n+200p} {vdd}
-+ {t_su2*1n} {vdd} {t_su2*1n+200p} 0 {(t_su2+t_off)*1n} 0 {(t_su2+t_off)*1n+200p} {vdd}
-+ {(t_high-10)*1n} {vdd} {(t_high-10)*1n+200p} 0
-+ {(t_high+t_en)*1n} 0 {(t_high+t_en)*1n+200p} {vdd}
-+ {(t_high+t_su1)*1n} {vdd} {(t_high+t_su1)*1n+200p} 0 {(t_high+t_su1+t_off)*1n} 0 {(t_high+t_su1+t_off)*1n+200p} {vdd}
-+ {(t_high+t_su2)*1n} {vdd} {(t_high+t_su2)*1n+200p} 0 {(t_high+t_su2+t_off)*1n} 0 {(t_high+t_su2+t_off)*1n+200p} {vdd} )
+* enable: on for the search, off for t_off, on again for the start-up at vtune 1.1 V
+ven en_src 0 pwl(0 0
++ {(t_start+1)*1n} 0 {(t_start+1)*1n+200p} {vdd} {t_down*1n} {vdd} {t_down*1n+200p} 0
++ {t_again*1n} 0 {t_again*1n+200p} {vdd} {t_back*1n} {vdd} {t_back*1n+200p} 0
++ {(t_high+t_start+1)*1n} 0 {(t_high+t_start+1)*1n+200p} {vdd} {(t_high+t_down)*1n} {vdd} {(t_high+t_down)*1n+200p} 0
++ {(t_high+t_again)*1n} 0 {(t_high+t_again)*1n+200p} {vdd})
 ren en_src en 200
 
-* core select, high core in the second half
-vsel sel_src 0 pwl(0 0 {(t_high-5)*1n} 0 {(t_high-5)*1n+200p} {vdd})
+* core select, high core from the end of the low core's slot
+vsel sel_src 0 pwl(0 0 {t_back*1n+1n} 0 {t_back*1n+1.2n} {vdd})
 rsel sel_src sel 200
 
 * logic controls
+* start is high across the edge at t_start alone
 vrst rst_src 0 pwl(0 0 30n 0 30.2n {vdd})
 rrst rst_src rst_n 200
-vstart start_src 0 pwl(0 0 {t_start*1n-5n} 0 {t_start*1n-4.8n} {vdd} {t_start*1n+5n} {vdd} {t_start*1n+5.2n} 0
-+ {(t_high+t_start)*1n-5n} 0 {(t_high+t_start)*1n-4.8n} {vdd} {(t_high+t_start)*1n+5n} {vdd} {(t_high+t_start)*1n+5.2n} 0)
+vstart start_src 0 pwl(0 0 {t_start*1n-3n} 0 {t_start*1n-2.8n} {vdd} {t_start*1n+3n} {vdd} {t_start*1n+3.2n} 0
++ {(t_high+t_start)*1n-3n} 0 {(t_high+t_start)*1n-2.8n} {vdd} {(t_high+t_start)*1n+3n} {vdd} {(t_high+t_start)*1n+3.2n} 0)
 rstart start_src start 200
 vload load 0 0
 vcode_in4 code_in4 0 0
@@ -69,29 +61,23 @@ vcode_in2 code_in2 0 0
 vcode_in1 code_in1 0 0
 vcode_in0 code_in0 0 0
 
-* windows: 1 after the trim at each vtune, 2 at the end of each start-up
+* windows: 1 at each vtune end after the search, 2 at the end of the start-up at vtune 1.1 V
+.param w1={t_done} w2={t_up+t_port} w3={t_again+t_final}
 vmark mark 0 pwl(0 0
-+ {(t_pts+0*t_point+t_settle)*1n+10p} 0 {(t_pts+0*t_point+t_settle)*1n+20p} 1 {(t_pts+0*t_point+t_settle+t_window)*1n} 1 {(t_pts+0*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_pts+1*t_point+t_settle)*1n+10p} 0 {(t_pts+1*t_point+t_settle)*1n+20p} 1 {(t_pts+1*t_point+t_settle+t_window)*1n} 1 {(t_pts+1*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_pts+2*t_point+t_settle)*1n+10p} 0 {(t_pts+2*t_point+t_settle)*1n+20p} 1 {(t_pts+2*t_point+t_settle+t_window)*1n} 1 {(t_pts+2*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_pts+3*t_point+t_settle)*1n+10p} 0 {(t_pts+3*t_point+t_settle)*1n+20p} 1 {(t_pts+3*t_point+t_settle+t_window)*1n} 1 {(t_pts+3*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_pts+4*t_point+t_settle)*1n+10p} 0 {(t_pts+4*t_point+t_settle)*1n+20p} 1 {(t_pts+4*t_point+t_settle+t_window)*1n} 1 {(t_pts+4*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_su1+t_off+t_final)*1n} 0 {(t_su1+t_off+t_final)*1n+10p} 2 {(t_su1+t_off+t_final+t_window)*1n} 2 {(t_su1+t_off+t_final+t_window)*1n+10p} 0
-+ {(t_su2+t_off+t_final)*1n} 0 {(t_su2+t_off+t_final)*1n+10p} 2 {(t_su2+t_off+t_final+t_window)*1n} 2 {(t_su2+t_off+t_final+t_window)*1n+10p} 0
-+ {(t_high+t_pts+0*t_point+t_settle)*1n+10p} 0 {(t_high+t_pts+0*t_point+t_settle)*1n+20p} 1 {(t_high+t_pts+0*t_point+t_settle+t_window)*1n} 1 {(t_high+t_pts+0*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_high+t_pts+1*t_point+t_settle)*1n+10p} 0 {(t_high+t_pts+1*t_point+t_settle)*1n+20p} 1 {(t_high+t_pts+1*t_point+t_settle+t_window)*1n} 1 {(t_high+t_pts+1*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_high+t_pts+2*t_point+t_settle)*1n+10p} 0 {(t_high+t_pts+2*t_point+t_settle)*1n+20p} 1 {(t_high+t_pts+2*t_point+t_settle+t_window)*1n} 1 {(t_high+t_pts+2*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_high+t_pts+3*t_point+t_settle)*1n+10p} 0 {(t_high+t_pts+3*t_point+t_settle)*1n+20p} 1 {(t_high+t_pts+3*t_point+t_settle+t_window)*1n} 1 {(t_high+t_pts+3*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_high+t_pts+4*t_point+t_settle)*1n+10p} 0 {(t_high+t_pts+4*t_point+t_settle)*1n+20p} 1 {(t_high+t_pts+4*t_point+t_settle+t_window)*1n} 1 {(t_high+t_pts+4*t_point+t_settle+t_window)*1n+10p} 0
-+ {(t_high+t_su1+t_off+t_final)*1n} 0 {(t_high+t_su1+t_off+t_final)*1n+10p} 2 {(t_high+t_su1+t_off+t_final+t_window)*1n} 2 {(t_high+t_su1+t_off+t_final+t_window)*1n+10p} 0
-+ {(t_high+t_su2+t_off+t_final)*1n} 0 {(t_high+t_su2+t_off+t_final)*1n+10p} 2 {(t_high+t_su2+t_off+t_final+t_window)*1n} 2 {(t_high+t_su2+t_off+t_final+t_window)*1n+10p} 0 )
++ {w1*1n} 0 {w1*1n+10p} 1 {(w1+t_read)*1n} 1 {(w1+t_read)*1n+10p} 0
++ {w2*1n} 0 {w2*1n+10p} 1 {(w2+t_read)*1n} 1 {(w2+t_read)*1n+10p} 0
++ {w3*1n} 0 {w3*1n+10p} 2 {(w3+t_read)*1n} 2 {(w3+t_read)*1n+10p} 0
++ {(t_high+w1)*1n} 0 {(t_high+w1)*1n+10p} 1 {(t_high+w1+t_read)*1n} 1 {(t_high+w1+t_read)*1n+10p} 0
++ {(t_high+w2)*1n} 0 {(t_high+w2)*1n+10p} 1 {(t_high+w2+t_read)*1n} 1 {(t_high+w2+t_read)*1n+10p} 0
++ {(t_high+w3)*1n} 0 {(t_high+w3)*1n+10p} 2 {(t_high+w3+t_read)*1n} 2 {(t_high+w3+t_read)*1n+10p} 0)
 
-.csparam t_stop={(2*t_core-10)*1n}
+.csparam t_stop={(t_high+w3+t_read+1)*1n}
 
 .save v(out) v(mark) v(sel) v(en) v(vtune) v(done_a) v(pass_a) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.col_low) v(xdut.xlow.e) v(xdut.col_high) v(xdut.xhigh.e) i(vvdd)
 
 .control
+set num_threads=1
 tran 8p $&t_stop
 let vce_low = v(xdut.col_low) - v(xdut.xlow.e)
 let vce_high = v(xdut.col_high) - v(xdut.xhigh.e)

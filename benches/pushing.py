@@ -1,7 +1,8 @@
-"""Pushing bench: trim both cores with the logic, then hold each code and step the supply.
+"""Pushing bench: trim both cores with the logic, then run each held code at two supplies 60 mV apart.
 
-ngspice hangs on a second transient in one run with d_cosim, and the first run's time step is held
-at 8 ps by the logic's bridges, so the held-code run is a second deck with no logic in it.
+ngspice hangs on a second transient in one run with d_cosim, so every held-code run is a deck of its
+own with no logic in it. Each starts from its own operating point, so no supply step disturbs the bias.
+The null run repeats the first supply with the enable 137 ps later, which moves the sampling phase.
 """
 
 import os
@@ -75,9 +76,20 @@ def main():
             raise RuntimeError(f"the {core} core's search did not finish")
         codes[f"code_{core}"] = int(figure(trim, f"trim_code_{core}"))
 
-    hold = simulate(compose("pushing_hold.sp", folder, codes), folder)
-    figures = vco_measure.pushing(rawfile.read(folder / "hold.raw"))
-    seconds = sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = *([\d.eE+-]+)", trim + hold))
+    supply = float(os.environ["SIGNOFF_VDD"])
+    other = supply + 0.06 if supply < 1.29 else supply - 0.06
+    cases = {"first": (supply, 0), "second": (other, 0), "null": (supply, 0.137)}
+    runs, logs = {}, [trim]
+    for core, name in ((0, "low"), (1, "high")):
+        runs[core] = {}
+        for case, (level, delay) in cases.items():
+            params = {"code": codes[f"code_{name}"], "core_high": core, "supply": level, "en_delay": delay}
+            run = folder / f"{name}_{case}"
+            run.mkdir(exist_ok=True)
+            logs.append(simulate(compose("pushing_hold.sp", run, params), run))
+            runs[core][case] = vco_measure.held_frequency(rawfile.read(run / "hold.raw"))
+    figures = vco_measure.pushing(runs)
+    seconds = sum(float(value) for text in logs for value in re.findall(r"Total analysis time \(seconds\) = *([\d.eE+-]+)", text))
     for name, value in {**codes, **figures, "cpu_s": seconds}.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

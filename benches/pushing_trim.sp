@@ -1,4 +1,4 @@
-samtrimvco pushing, first run: trim both cores at vtune 1.1 V with the logic
+samtrimvco pushing, first run: trim both cores at vtune 0.1 V with the logic
 
 .include ../cells/samtrimvco.spice
 .include trim_io.inc
@@ -15,7 +15,7 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
-vvt vtune_src 0 1.1
+vvt vtune_src 0 0.1
 rvt vtune_src vtune 500
 cvt vtune 0 10p
 
@@ -44,6 +44,7 @@ vcode_in0 code_in0 0 0
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(done_a) v(pass_a)
 
 .control
+set num_threads=1
 tran 8p $&t_stop
 let trim_code_low = 0
 let trim_code_high = 0

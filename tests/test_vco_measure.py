@@ -34,9 +34,10 @@ class Schedule:
         self.vdd = vdd
         self.pieces = []
 
-    def add(self, length, core, en=1, mark=0, mhz=2800.0, mvpp=0.0, tau=None, vce=1.0, ma=5.0, code=12, trimmed=1, vtune=1.1):
+    def add(self, length, core, en=1, mark=0, mhz=2800.0, mvpp=0.0, tau=None, vce=1.0, ma=5.0, code=12, trimmed=1, vtune=1.1, passed=None):
         self.pieces.append(dict(length=length, core=core, en=en, mark=mark, mhz=mhz, mvpp=mvpp, tau=tau,
-                                vce=vce, ma=ma, code=code, trimmed=trimmed, vtune=vtune))
+                                vce=vce, ma=ma, code=code, trimmed=trimmed, vtune=vtune,
+                                passed=trimmed if passed is None else passed))
 
     def waves(self):
         parts = {name: [] for name in ("time", "out", "mark", "sel", "en", "vtune", "vce_low", "vce_high", "idd",
@@ -57,7 +58,7 @@ class Schedule:
             high, low = (piece["vce"], 0.9) if piece["core"] else (0.9, piece["vce"])
             values = {"time": t, "mark": piece["mark"], "sel": piece["core"] * self.vdd, "en": piece["en"] * self.vdd,
                       "vtune": piece["vtune"], "vce_low": low, "vce_high": high, "idd": piece["ma"] / 1e3,
-                      "done_a": piece["trimmed"] * self.vdd, "pass_a": piece["trimmed"] * self.vdd}
+                      "done_a": piece["trimmed"] * self.vdd, "pass_a": piece["passed"] * self.vdd}
             for bit in range(5):
                 values[f"code{bit}"] = ((piece["code"] >> bit) & 1) * self.vdd
             for name, value in values.items():
@@ -66,20 +67,31 @@ class Schedule:
         return {name: np.concatenate(value) for name, value in parts.items()}
 
 
-def standard(order=(0, 1), t90=(20e-9, 35e-9), amps=((520, 480), (610, 450)), vces=((1.2, 1.3), (1.25, 1.1)), idds=(5.0, 6.0)):
-    tau = [value / np.log(10) for value in t90]
+SEARCHES = {
+    # trial codes and the amplitude at the end of each trial, mVpp; held codes 11 and 14
+    0: ([16, 8, 12, 10, 11, 11], [600, 380, 520, 440, 480, 480]),
+    1: ([16, 8, 12, 14, 13, 14], [620, 300, 400, 470, 430, 470]),
+}
+
+
+def standard(order=(0, 1), t90=((20e-9, 25e-9), (30e-9, 35e-9)), amps=((520, 480), (610, 450)),
+             vces=((1.2, 1.3), (1.25, 1.1)), idds=(5.0, 6.0), searches=SEARCHES, trial=100e-9):
     schedule = Schedule()
-    rates = {0: (2450.0, 2850.0), 1: (2700.0, 3100.0)}
-    codes = {0: 11, 1: 14}
-    for slot, core in enumerate(order):
-        schedule.add(20e-9, core, mark=0, mvpp=500, code=codes[core])
+    rates = {0: (2850.0, 2450.0), 1: (3100.0, 2700.0)}
+    for core in order:
+        codes, trial_amps = searches[core]
+        held = codes[-1]
+        first, second = (value / np.log(10) for value in t90[core])
+        schedule.add(20e-9, core, en=0, code=0, trimmed=0, vtune=0.1)
+        for index, (code, mvpp) in enumerate(zip(codes, trial_amps)):
+            schedule.add(trial, core, mvpp=mvpp, tau=first if index == 0 else None, code=code, trimmed=0, vtune=0.1)
         for point in range(2):
-            schedule.add(3e-9, core, mark=0, mvpp=500, code=codes[core])
+            schedule.add(3e-9, core, mvpp=500, code=held)
             schedule.add(6e-9, core, mark=1, mhz=rates[core][point], mvpp=amps[core][point], vce=vces[core][point],
-                         ma=idds[core], code=codes[core], vtune=(0.1, 1.1)[point])
-        schedule.add(10e-9, core, en=0, mvpp=0, code=codes[core])
-        schedule.add(70e-9, core, mark=0, mhz=2800, mvpp=500, tau=tau[slot], code=codes[core])
-        schedule.add(8e-9, core, mark=2, mhz=2800, mvpp=500, tau=tau[slot], code=codes[core])
+                         ma=idds[core], code=held, vtune=(0.1, 1.1)[point])
+        schedule.add(10e-9, core, en=0, mvpp=0, code=held, vtune=1.1)
+        schedule.add(100e-9, core, mhz=2800, mvpp=500, tau=second, code=held, vtune=1.1)
+        schedule.add(8e-9, core, mark=2, mhz=2800, mvpp=500, tau=second, code=held, vtune=1.1)
     return schedule
 
 
@@ -91,19 +103,29 @@ class Figures(unittest.TestCase):
         figures = self.measure(standard())
         self.assertEqual(figures["cores_trimmed"], 2)
         self.assertAlmostEqual(figures["f_low_min_mhz"], 2450, delta=2)
+        self.assertAlmostEqual(figures["f_low_max_mhz"], 2850, delta=2)
         self.assertAlmostEqual(figures["f_high_max_mhz"], 3100, delta=2)
         self.assertAlmostEqual(figures["overlap_mhz"], 2850 - 2700, delta=3)
         self.assertAlmostEqual(figures["amp_min_mvpp"], 450, delta=2)
         self.assertAlmostEqual(figures["vce_peak_v"], 1.3, delta=1e-6)
         self.assertAlmostEqual(figures["idd_ma"], 6.0, delta=1e-6)
         self.assertAlmostEqual(figures["t90_max_ns"], 35, delta=0.75)
+        self.assertAlmostEqual(figures["t90_low_0_ns"], 20, delta=0.75)
+        self.assertAlmostEqual(figures["t90_low_1_ns"], 25, delta=0.75)
+        self.assertAlmostEqual(figures["t90_high_0_ns"], 30, delta=0.75)
         self.assertEqual((figures["code_low"], figures["code_high"]), (11, 14))
+        self.assertAlmostEqual(figures["amp_low_held_mvpp"], 480, delta=2)
+        self.assertAlmostEqual(figures["amp_low_below_mvpp"], 440, delta=2)
+        self.assertAlmostEqual(figures["amp_high_held_mvpp"], 470, delta=2)
+        self.assertAlmostEqual(figures["amp_high_below_mvpp"], 430, delta=2)
 
     def test_worst_in_both_orders(self):
-        first = self.measure(standard(order=(0, 1), t90=(20e-9, 35e-9)))
-        second = self.measure(standard(order=(1, 0), t90=(35e-9, 20e-9)))
+        first = self.measure(standard(order=(0, 1), t90=((20e-9, 35e-9), (25e-9, 30e-9))))
+        second = self.measure(standard(order=(1, 0), t90=((25e-9, 30e-9), (35e-9, 20e-9))))
+        third = self.measure(standard(t90=((38e-9, 20e-9), (25e-9, 30e-9))))
         for figures in (first, second):
             self.assertAlmostEqual(figures["t90_max_ns"], 35, delta=0.75)
+        self.assertAlmostEqual(third["t90_max_ns"], 38, delta=0.75)
         swapped = self.measure(standard(amps=((450, 610), (480, 520)), vces=((1.1, 1.25), (1.3, 1.2)), idds=(6.0, 5.0)))
         self.assertAlmostEqual(swapped["amp_min_mvpp"], 450, delta=2)
         self.assertAlmostEqual(swapped["vce_peak_v"], 1.3, delta=1e-6)
@@ -130,7 +152,7 @@ class Figures(unittest.TestCase):
         schedule = standard()
         for piece in schedule.pieces:
             if piece["core"] == 1:
-                piece["trimmed"] = 0
+                piece["passed"] = 0
         self.assertEqual(self.measure(schedule)["cores_trimmed"], 1)
 
     def test_silent_core_gives_no_frequency(self):
@@ -143,32 +165,79 @@ class Figures(unittest.TestCase):
         self.assertTrue(np.isnan(figures["f_low_min_mhz"]))
 
 
+    def test_trial_length_follows_the_search(self):
+        figures = self.measure(standard(trial=60e-9, t90=((20e-9, 25e-9), (22e-9, 24e-9))))
+        self.assertAlmostEqual(figures["amp_low_below_mvpp"], 440, delta=2)
+        self.assertAlmostEqual(figures["t90_max_ns"], 25, delta=0.75)
+
+    def test_search_without_done_fails(self):
+        schedule = standard()
+        for piece in schedule.pieces:
+            if piece["core"] == 1:
+                piece["trimmed"] = 0
+        with self.assertRaises(vco_measure.MeasureError):
+            self.measure(schedule)
+
+    def test_held_code_never_tried_gives_nan(self):
+        searches = dict(SEARCHES)
+        searches[0] = ([16, 8, 4, 2, 1, 1], [600, 550, 520, 500, 480, 480])
+        figures = self.measure(standard(searches=searches))
+        self.assertEqual(figures["code_low"], 1)
+        self.assertTrue(np.isnan(figures["amp_low_below_mvpp"]))
+
+
 class Pushing(unittest.TestCase):
-    def run_pushing(self, supplies, rates):
+    def held(self, supply, mhz, windows=1, length=25e-9):
         schedule = Schedule()
-        waves = []
-        for core in (0, 1):
-            for level, (supply, rate) in enumerate(zip(supplies, rates[core]), start=1):
-                schedule.add(25e-9, core, mark=level, mhz=rate, mvpp=400)
-                waves.append(supply)
-        result = schedule.waves()
-        index = np.repeat(np.arange(len(waves)), len(result["time"]) // len(waves))
-        result["vdd"] = np.array(waves)[np.minimum(index, len(waves) - 1)]
-        result["vdd"] = np.pad(result["vdd"], (0, len(result["time"]) - len(result["vdd"])), mode="edge")
-        return vco_measure.pushing(result)
+        schedule.add(10e-9, 0, mhz=mhz, mvpp=400)
+        for _ in range(windows):
+            schedule.add(length, 0, mark=1, mhz=mhz, mvpp=400)
+            schedule.add(5e-9, 0, mhz=mhz, mvpp=400)
+        waves = schedule.waves()
+        waves["vdd"] = np.full(len(waves["time"]), supply)
+        return vco_measure.held_frequency(waves)
+
+    def runs(self, supplies, rates, nulls=(0.0, 0.0)):
+        return {core: {"first": self.held(supplies[0], rates[core][0]),
+                       "second": self.held(supplies[1], rates[core][1]),
+                       "null": self.held(supplies[0], rates[core][0] + nulls[core])} for core in (0, 1)}
+
+    def test_held_frequency(self):
+        rate, supply = self.held(1.26, 2815.0)
+        self.assertAlmostEqual(rate / 1e6, 2815.0, delta=0.05)
+        self.assertAlmostEqual(supply, 1.26)
 
     def test_slope_and_sign(self):
-        up = self.run_pushing((1.2, 1.26), {0: (2800.0, 2801.2), 1: (3000.0, 2997.0)})
+        up = vco_measure.pushing(self.runs((1.2, 1.26), {0: (2800.0, 2801.2), 1: (3000.0, 2997.0)}))
         self.assertAlmostEqual(up["pushing_low_mhz_per_v"], 20, delta=1)
         self.assertAlmostEqual(up["pushing_high_mhz_per_v"], -50, delta=1)
         self.assertAlmostEqual(up["pushing_mhz_per_v"], 50, delta=1)
-        down = self.run_pushing((1.32, 1.26), {0: (2800.0, 2798.8), 1: (3000.0, 3001.8)})
+        down = vco_measure.pushing(self.runs((1.32, 1.26), {0: (2800.0, 2798.8), 1: (3000.0, 3001.8)}))
         self.assertAlmostEqual(down["pushing_low_mhz_per_v"], 20, delta=1)
+        self.assertAlmostEqual(down["pushing_high_mhz_per_v"], -30, delta=1)
         self.assertAlmostEqual(down["pushing_mhz_per_v"], 30, delta=1)
+
+    def test_null_worst_in_both_orders(self):
+        first = vco_measure.pushing(self.runs((1.2, 1.26), {0: (2800.0, 2800.6), 1: (3000.0, 3000.6)}, nulls=(0.3, -0.06)))
+        second = vco_measure.pushing(self.runs((1.2, 1.26), {0: (2800.0, 2800.6), 1: (3000.0, 3000.6)}, nulls=(-0.06, 0.3)))
+        for figures in (first, second):
+            self.assertAlmostEqual(figures["null_mhz_per_v"], 5, delta=0.5)
 
     def test_one_supply_fails(self):
         with self.assertRaises(vco_measure.MeasureError):
-            self.run_pushing((1.2, 1.2), {0: (2800.0, 2800.0), 1: (3000.0, 3000.0)})
+            vco_measure.pushing(self.runs((1.2, 1.2), {0: (2800.0, 2800.0), 1: (3000.0, 3000.0)}))
+
+    def test_missing_run_fails(self):
+        runs = self.runs((1.2, 1.26), {0: (2800.0, 2801.2), 1: (3000.0, 2997.0)})
+        del runs[1]["null"]
+        with self.assertRaises(vco_measure.MeasureError):
+            vco_measure.pushing(runs)
+
+    def test_short_or_double_window_fails(self):
+        with self.assertRaises(vco_measure.MeasureError):
+            self.held(1.2, 2800.0, length=12e-9)
+        with self.assertRaises(vco_measure.MeasureError):
+            self.held(1.2, 2800.0, windows=2)
 
 
 class BadInput(unittest.TestCase):

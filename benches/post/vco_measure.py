@@ -1,7 +1,8 @@
-"""Figures of the macro and pushing benches, from the raw file that the deck writes.
+"""Figures of the macro and pushing benches, from the raw files that their decks write.
 
 The deck marks its windows on the vector mark: 1 for a measurement after the trim, 2 for the last
-part of a start-up. sel, en and the logic lines are read against half the largest en level.
+part of a start-up from a long-off state. The search's trials are found from the code lines and done.
+sel, en and the logic lines are read against half the largest en level.
 """
 
 import re
@@ -104,6 +105,32 @@ def last_edge_before(time, signal, threshold, moment):
     return float(edges[-1])
 
 
+def trials(time, code, done, logic, start, end, count=6):
+    """(window start, window end, code) at the end of each trial of the search that runs in [start, end].
+
+    The search is taken to start where code leaves 0 and to end where done rises, in count trials of one
+    length. Each window is the last quarter of a trial, at most 10 ns, ending 1 ns before the trial's edge.
+    """
+    keep = (time >= start) & (time <= end)
+    t, held = time[keep], code[keep]
+    leaving = np.flatnonzero((held[:-1] == 0) & (held[1:] != 0))
+    if len(leaving) == 0:
+        raise MeasureError(f"no search starts between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    first = t[leaving[0] + 1]
+    edges = rising(time, done, logic)
+    edges = edges[(edges > first) & (edges <= end)]
+    if len(edges) == 0:
+        raise MeasureError(f"the search that starts at {first * 1e9:.3f} ns never raises done")
+    length = (edges[0] - first) / count
+    span = min(10e-9, length / 4)
+    found = []
+    for index in range(1, count + 1):
+        close = first + index * length - 1e-9
+        middle = close - length / 2
+        found.append((close - span, close, int(np.interp(middle, time, code) + 0.5)))
+    return found
+
+
 def macro(waves):
     time, out, mark, sel, en, vtune = need(waves, "time", "out", "mark", "sel", "en", "vtune")
     vce = dict(zip((0, 1), need(waves, "vce_low", "vce_high")))
@@ -112,32 +139,45 @@ def macro(waves):
     logic = 0.5 * float(en.max())
     if logic < 0.3:
         raise MeasureError("en never rises")
+    code = sum((bit > logic).astype(int) << index for index, bit in enumerate(bits))
+
+    # each core's slot, from sel
+    high = (sel > logic).astype(int)
+    turns = np.flatnonzero(np.diff(high))
+    if len(turns) != 1:
+        raise MeasureError("sel must change exactly once, between the two cores' slots")
+    slots = {high[0]: (time[0], time[turns[0]]), high[-1]: (time[turns[0] + 1], time[-1])}
 
     cores = {0: [], 1: []}
     for start, end in windows(time, mark, 1):
         middle = 0.5 * (start + end)
         core = int(level_at(time, sel, middle) > logic)
         rate = frequency(time, out, start, end)
-        code = sum(int(level_at(time, bit, middle) > logic) << index for index, bit in enumerate(bits))
         cores[core].append({
             "vtune": level_at(time, vtune, middle),
             "mhz": None if rate is None else rate / 1e6,
             "mvpp": 1e3 * peak_to_peak(time, out, start, end),
             "vce": float(part(time, vce[core], start, end)[1].max()),
             "ma": 1e3 * float(np.mean(part(time, idd, start, end)[1])),
-            "code": code,
+            "code": int(np.interp(middle, time, code) + 0.5),
             "trimmed": level_at(time, done, middle) > logic and level_at(time, passed, middle) > logic,
         })
-    starts = []
-    for start, end in windows(time, mark, 2):
-        edge = last_edge_before(time, en, logic, start)
-        settled = settle_time(time, out, edge, start, end)
-        starts.append(None if settled is None else settled * 1e9)
     for core, name in ((0, "low"), (1, "high")):
         if not cores[core]:
             raise MeasureError(f"no measurement window for the {name} core")
-    if not starts:
-        raise MeasureError("no start-up window")
+
+    # start-ups: the search's first trial, and each window 2
+    starts = {0: [], 1: []}
+    searches = {}
+    for core in (0, 1):
+        searches[core] = trials(time, code, done, logic, *slots[core])
+        start, end, _ = searches[core][0]
+        edge = last_edge_before(time, en, logic, start)
+        starts[core].append(settle_time(time, out, edge, start, end))
+    for start, end in windows(time, mark, 2):
+        core = int(level_at(time, sel, 0.5 * (start + end)) > logic)
+        edge = last_edge_before(time, en, logic, start)
+        starts[core].append(settle_time(time, out, edge, start, end))
 
     figures = {}
     trimmed = 0
@@ -147,46 +187,66 @@ def macro(waves):
         codes = {point["code"] for point in points}
         if len(codes) != 1:
             raise MeasureError(f"the {name} core's code moved between windows: {sorted(codes)}")
-        figures[f"code_{name}"] = codes.pop()
+        held = codes.pop()
+        figures[f"code_{name}"] = held
         oscillating = all(rate is not None for rate in rates)
         trimmed += all(point["trimmed"] for point in points) and oscillating
         figures[f"f_{name}_min_mhz"] = min(rates) if oscillating else float("nan")
         figures[f"f_{name}_max_mhz"] = max(rates) if oscillating else float("nan")
         figures[f"amp_{name}_min_mvpp"] = min(point["mvpp"] for point in points)
+
+        # threshold bracket: the last trial at the held code and the last at one below it
+        tried = {}
+        for start, end, trial_code in searches[core]:
+            tried[trial_code] = 1e3 * peak_to_peak(time, out, start, end)
+        figures[f"amp_{name}_held_mvpp"] = tried.get(held, float("nan"))
+        figures[f"amp_{name}_below_mvpp"] = tried.get(held - 1, float("nan"))
+        for index, value in enumerate(starts[core]):
+            figures[f"t90_{name}_{index}_ns"] = float("nan") if value is None else value * 1e9
     everything = cores[0] + cores[1]
+    every_start = starts[0] + starts[1]
     figures["cores_trimmed"] = trimmed
     figures["overlap_mhz"] = figures["f_low_max_mhz"] - figures["f_high_min_mhz"]
     figures["amp_min_mvpp"] = min(point["mvpp"] for point in everything)
     figures["vce_peak_v"] = max(point["vce"] for point in everything)
     figures["idd_ma"] = max(point["ma"] for point in everything)
-    figures["t90_max_ns"] = float("nan") if None in starts else max(starts)
+    figures["t90_max_ns"] = float("nan") if None in every_start else 1e9 * max(every_start)
     return figures
 
 
-def pushing(waves):
-    time, out, mark, sel, vdd = need(waves, "time", "out", "mark", "sel", "vdd")
-    logic = 0.5 * float(vdd.max())
-    found = {}
-    for level in (1, 2):
-        for start, end in windows(time, mark, level):
-            middle = 0.5 * (start + end)
-            core = int(level_at(time, sel, middle) > logic)
-            rate = frequency(time, out, start, end, least=50)
-            if rate is None:
-                raise MeasureError(f"fewer than 50 periods in the window at {start * 1e9:.3f} ns")
-            if (core, level) in found:
-                raise MeasureError(f"two windows of level {level} for one core")
-            found[core, level] = (rate, float(np.mean(part(time, vdd, start, end)[1])))
+def held_frequency(waves):
+    """(frequency, mean supply) in the one window of a held-code run, at least 50 periods long."""
+    time, out, mark, vdd = need(waves, "time", "out", "mark", "vdd")
+    found = windows(time, mark, 1)
+    if len(found) != 1:
+        raise MeasureError(f"a held-code run needs one window, not {len(found)}")
+    start, end = found[0]
+    rate = frequency(time, out, start, end, least=50)
+    if rate is None:
+        raise MeasureError(f"fewer than 50 periods in the window at {start * 1e9:.3f} ns")
+    return rate, float(np.mean(part(time, vdd, start, end)[1]))
+
+
+def pushing(runs):
+    """Figures from runs[core][case] = (frequency, supply), with cases first, second and null.
+
+    first and second differ in supply alone; null repeats first's supply with the enable moved, and its
+    slope is taken over the supply difference of the other two.
+    """
     figures = {}
     for core, name in ((0, "low"), (1, "high")):
-        if (core, 1) not in found or (core, 2) not in found:
-            raise MeasureError(f"the {name} core lacks a window at each supply")
-        (first, supply), (second, other) = found[core, 1], found[core, 2]
+        if core not in runs or set(runs[core]) != {"first", "second", "null"}:
+            raise MeasureError(f"the {name} core lacks a run at each supply and the null run")
+        (first, supply), (second, other), (null, again) = (runs[core][case] for case in ("first", "second", "null"))
         if abs(other - supply) < 0.01:
-            raise MeasureError(f"the {name} core's two windows are at one supply")
+            raise MeasureError(f"the {name} core's two runs are at one supply")
+        if abs(again - supply) > 1e-3:
+            raise MeasureError(f"the {name} core's null run is not at the first run's supply")
         figures[f"pushing_{name}_mhz_per_v"] = (second - first) / (other - supply) / 1e6
+        figures[f"null_{name}_mhz_per_v"] = (null - first) / (other - supply) / 1e6
         figures[f"f_{name}_mhz"] = first / 1e6
     figures["pushing_mhz_per_v"] = max(abs(figures["pushing_low_mhz_per_v"]), abs(figures["pushing_high_mhz_per_v"]))
+    figures["null_mhz_per_v"] = max(abs(figures["null_low_mhz_per_v"]), abs(figures["null_high_mhz_per_v"]))
     return figures
 
 
@@ -202,12 +262,12 @@ def cpu_seconds(log):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[0] not in ("macro", "pushing"):
-        print("usage: vco_measure.py macro|pushing RAW [LOG]", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[0] != "macro":
+        print("usage: vco_measure.py macro RAW [LOG]", file=sys.stderr)
         return 2
     try:
         waves = rawfile.read(argv[1])
-        figures = (macro if argv[0] == "macro" else pushing)(waves)
+        figures = macro(waves)
         if len(argv) == 3:
             figures["cpu_s"] = cpu_seconds(argv[2])
     except (MeasureError, rawfile.RawError) as error:
