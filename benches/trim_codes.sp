@@ -1,10 +1,10 @@
-samtrimvco pushing, first run: trim both cores at vtune 0.1 V with the logic
+samtrimvco held codes: trim both cores at vtune 0.1 V with the logic and print the codes
 
 .include ../cells/samtrimvco.spice
 .include trim_io.inc
 
 * schedule, ns
-.param t_core=700 t_en=20 t_start=60 t_done=640
+.param t_core=600 t_en=20 t_start=60 t_done=560
 
 vvdd vdd 0 {vdd}
 xdut iref vtune sel en code4 code3 code2 code1 code0 clk cmp out vdd 0 samtrimvco

@@ -1,0 +1,39 @@
+import os
+import sys
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "post"))
+import decks  # noqa: E402
+
+
+class Figures(unittest.TestCase):
+    def test_last_value_of_a_name(self):
+        text = "trim_code_low = 3\nnoise\ntrim_code_low = 17\ntrim_code_high = 9.000000e+00\n"
+        self.assertEqual(decks.figure(text, "trim_code_low"), 17)
+        self.assertEqual(decks.figure(text, "trim_code_high"), 9)
+
+    def test_prefix_is_no_match(self):
+        with self.assertRaises(RuntimeError):
+            decks.figure("xtrim_code_low = 3\n", "trim_code_low")
+
+    def test_missing_name_fails(self):
+        with self.assertRaises(RuntimeError):
+            decks.figure("trim_code_high = 4\n", "trim_code_low")
+
+    def test_cpu_seconds_add_up(self):
+        logs = ["Total analysis time (seconds) = 12.5\n", "x\nTotal analysis time (seconds) = 7.25\n"]
+        self.assertAlmostEqual(decks.cpu_seconds(logs), 19.75)
+
+    def test_log_without_time_fails(self):
+        with self.assertRaises(RuntimeError):
+            decks.cpu_seconds(["Total analysis time (seconds) = 12.5\n", "no time here\n"])
+
+    def test_errors_are_found(self):
+        for text in ("Error: no such vector x", "doAnalyses: TRAN:  Timestep too small", "error: cannot open"):
+            self.assertIsNotNone(decks.ERROR.search(text), text)
+        self.assertIsNone(decks.ERROR.search("error = 0.01\nall fine"))
+
+
+if __name__ == "__main__":
+    unittest.main()
