@@ -1,22 +1,32 @@
-bias dac, replica and band switch into stand-in core bases
+bias dac, replica and band switch into the bases of both cores
 
-.param code=12
-.param en_start={vdd}
+.param code=15 code_after=-1 supply_select=0 en_on=1 t_en=5n t_sel=150n t_step=20n
+.param code_next={code_after < 0 ? code : code_after}
+.func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
+* supply_select picks the corner's supply (0), 1.08 V (1) or 1.32 V (2)
+.param vcorner={vdd}
+.param vsupply={supply_select == 1 ? 1.08 : (supply_select == 2 ? 1.32 : vcorner)}
 
-vvdd vcc 0 {vdd}
+* coils as in the top level
+.param qcoil=10 fcoil=2.8e9 ltank=4n lchoke=12n
+.param rtank={2*3.14159265*fcoil*ltank/qcoil} rchoke={2*3.14159265*fcoil*lchoke/qcoil}
 
-* reference current
-iiref 0 iref 20u
-riref iref 0 1meg
+* supplies
+* The bias path (replica with the dac current, band_switch) has its own 0 V branch so that
+* its current is measured alone.
+vvdd vcc 0 {vsupply}
+vbias_supply vcc bias_vcc 0
+.include iref_source.inc
+xref iref vfix vdet vcc 0 ref_bias
 
 * code, en and sel through kit buffers
-vcode4 code4_source 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vcode3 code3_source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode2 code2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode1 code1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}
-ven en_source 0 pwl(0 {en_start} 20n {en_start} 20.1n {vdd})
-vsel sel_source 0 pwl(0 0 100n 0 100.1n {vdd})
+vcode4 code4_source 0 pwl(0 {vsupply*bit(code, 4)} {t_step} {vsupply*bit(code, 4)} {t_step+0.2n} {vsupply*bit(code_next, 4)})
+vcode3 code3_source 0 pwl(0 {vsupply*bit(code, 3)} {t_step} {vsupply*bit(code, 3)} {t_step+0.2n} {vsupply*bit(code_next, 3)})
+vcode2 code2_source 0 pwl(0 {vsupply*bit(code, 2)} {t_step} {vsupply*bit(code, 2)} {t_step+0.2n} {vsupply*bit(code_next, 2)})
+vcode1 code1_source 0 pwl(0 {vsupply*bit(code, 1)} {t_step} {vsupply*bit(code, 1)} {t_step+0.2n} {vsupply*bit(code_next, 1)})
+vcode0 code0_source 0 pwl(0 {vsupply*bit(code, 0)} {t_step} {vsupply*bit(code, 0)} {t_step+0.2n} {vsupply*bit(code_next, 0)})
+ven en_source 0 pwl(0 {en_on*vsupply} {t_en} {en_on*vsupply} {t_en+0.2n} {vsupply})
+vsel sel_source 0 pwl(0 0 {t_sel} 0 {t_sel+0.2n} {vsupply})
 rcode4 code4_source code4_input 1k
 rcode3 code3_source code3_input 1k
 rcode2 code2_source code2_input 1k
@@ -32,146 +42,167 @@ xbuffer_code0 code0 code0_input vcc 0 sg13g2_buf_2
 xbuffer_en en en_input vcc 0 sg13g2_buf_2
 xbuffer_sel sel sel_input vcc 0 sg13g2_buf_2
 
-* blocks
-* The 0 V sources measure the DAC current, the replica supply and the current into the low base.
-xdac iref code4 code3 code2 code1 code0 en idac_dac 0 bias_dac
+* bias path
+* vidac measures the dac current and vbase_low the current into the low base
+xdac iref code4 code3 code2 code1 code0 idac_dac 0 bias_dac
 vidac idac idac_dac 0
-vreplica_supply vcc replica_vcc 0
-xreplica idac vbias replica_vcc 0 replica
-xswitch vbias sel en base_low_feed base_high en_low en_high vcc 0 band_switch
+xreplica idac vbias bias_vcc 0 replica
+xswitch vbias sel en base_low_feed base_high en_low en_high bias_vcc 0 band_switch
 vbase_low base_low_feed base_low 0
 
-* low core stand-in
-vcore_low vcc collector_low 0
-xcore_low collector_low base_low emitter_low 0 npn13G2 Nx=10
-xreturn_low emitter_low choke_low 0 rppd w=2u l=0.45u b=0
-rchoke_low choke_low 0 21
-xbypass_low base_low 0 cap_cmim w=64u l=64u
-xblock_low base_low block_low cap_cmim w=110u l=110u
-xtune_low block_low tune 0 rppd w=1u l=3u b=0
+* low core
+vcollector_low vcc collector_supply_low 0
+lcol_low collector_supply_low choke_col_low {lchoke}
+rcol_low choke_col_low col_low {rchoke}
+ltank_low col_low tank_low {ltank}
+rtank_low tank_low coil_low {rtank}
+lemit_low emit_low choke_emit_low {lchoke}
+remit_low choke_emit_low 0 {rchoke}
+xlow col_low coil_low emit_low base_low vtune vfix 0 vco_core_low
 
-* high core stand-in
-vcore_high vcc collector_high 0
-xcore_high collector_high base_high emitter_high 0 npn13G2 Nx=10
-xreturn_high emitter_high choke_high 0 rppd w=2u l=0.45u b=0
-rchoke_high choke_high 0 21
-xbypass_high base_high 0 cap_cmim w=58u l=58u
-xblock_high base_high block_high cap_cmim w=100u l=100u
-xtune_high block_high tune 0 rppd w=1u l=3u b=0
+* high core
+vcollector_high vcc collector_supply_high 0
+lcol_high collector_supply_high choke_col_high {lchoke}
+rcol_high choke_col_high col_high {rchoke}
+ltank_high col_high tank_high {ltank}
+rtank_high tank_high coil_high {rtank}
+lemit_high emit_high choke_emit_high {lchoke}
+remit_high choke_emit_high 0 {rchoke}
+xhigh col_high coil_high emit_high base_high vtune vfix 0 vco_core_high
 
-vtune tune 0 0.6
+* tuning voltage at the weak end, through a source impedance
+vtune_source tune_source 0 0.1
+rtune tune_source vtune 500
+ctune vtune 0 10p
 
-* follower bias stand-ins
-xfollower_feed_low en_low follower_base_low 0 rppd w=1u l=10u b=0
-xfollower_low vcc follower_base_low follower_emitter_low 0 npn13G2 Nx=1
-xfollower_load_low follower_emitter_low 0 0 rppd w=1u l=1.5u b=0
-xfollower_feed_high en_high follower_base_high 0 rppd w=1u l=10u b=0
-xfollower_high vcc follower_base_high follower_emitter_high 0 npn13G2 Nx=1
-xfollower_load_high follower_emitter_high 0 0 rppd w=1u l=1.5u b=0
+* followers and divider load
+xbuffer col_low col_high en_low en_high out vcc 0 ef_buffer
+xload out 0 cap_cmim w=8.16u l=8.16u
 
 .control
 set num_threads=1
+* tt trimmed code
+set held = 15
 
-* code sweep at dc
-let idac_all = vector(32)
-let replica_all = vector(32)
 let core_all = vector(32)
-let base_all = vector(32)
+let idac_all = vector(32)
+let base_final = 0
+let core_low_supply = 0
+
+* code sweep at the corner's supply, low core on
 foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code=$value
+  alterparam code = $value
   reset
   op
-  let idac_now = i(vidac)
-  let replica_now = i(vreplica_supply) - i(vidac)
-  let core_now = i(vcore_low)
-  let const.idac_all[$value] = idac_now
-  let const.replica_all[$value] = replica_now
-  let const.core_all[$value] = core_now
-  let const.base_all[$value] = v(base_low)
-  let idac_ua = idac_now*1e6
-  let replica_ua = replica_now*1e6
-  let ratio = replica_now/idac_now
-  let core_ma = core_now*1e3
-  echo "idac_ua_$value = $&idac_ua"
-  echo "replica_ua_$value = $&replica_ua"
-  if $value > 0
-    echo "mirror_ratio_$value = $&ratio"
-  end
+  let const.core_all[$value] = i(vcollector_low)
+  let const.idac_all[$value] = i(vidac)
+  let core_ma = i(vcollector_low)*1e3
   echo "core_ma_$value = $&core_ma"
-  if $value = 12
-    * replica supply plus iref, which the reference diode takes
-    let i_bias_ua = (i(vreplica_supply) + 20e-6)*1e6
-    let core_high_ua = i(vcore_high)*1e6
-    let en_low_v = v(en_low)
-    let en_high_v = v(en_high)
-    let vbias_12_v = v(vbias)
-    echo "i_bias_ua = $&i_bias_ua"
-    echo "core_high_ua = $&core_high_ua"
-    echo "en_low_v = $&en_low_v"
-    echo "en_high_v = $&en_high_v"
-    echo "vbias_code12_v = $&vbias_12_v"
-  end
   if $value = 31
-    let headroom = v(vcc) - v(vbias)
-    let idac_node = v(idac)
-    echo "replica_headroom_v = $&headroom"
-    echo "idac_node_v = $&idac_node"
+    let headroom_v = v(vcc) - v(vbias)
+    let vbias_31_v = v(vbias)
+    let replica_31_ua = (i(vbias_supply) - i(vidac))*1e6
+    echo "headroom_v = $&headroom_v"
+    echo "vbias_31_v = $&vbias_31_v"
+    echo "replica_31_ua = $&replica_31_ua"
   end
 end
-
-* linearity of the dac current
 setplot const
-let lsb = (idac_all[31] - idac_all[0])/31
-let steps = idac_all[1,31] - idac_all[0,30]
-let dnl = steps/lsb - 1
-let inl = (idac_all - idac_all[0])/lsb - vector(32)
-let dnl_max_lsb = vecmax(abs(dnl))
-let inl_max_lsb = vecmax(abs(inl))
 let core_steps = core_all[1,31] - core_all[0,30]
 let core_step_min_ua = vecmin(core_steps)*1e6
-let replica_steps = replica_all[1,31] - replica_all[0,30]
-let replica_step_min_ua = vecmin(replica_steps)*1e6
-let base_final = base_all[12]
-echo "dnl_max_lsb = $&dnl_max_lsb"
-echo "inl_max_lsb = $&inl_max_lsb"
+let lsb_ua = (idac_all[31] - idac_all[0])/31*1e6
+let idac_31_ua = idac_all[31]*1e6
 echo "core_step_min_ua = $&core_step_min_ua"
-echo "replica_step_min_ua = $&replica_step_min_ua"
+echo "lsb_ua = $&lsb_ua"
+echo "idac_31_ua = $&idac_31_ua"
 
-* base charge after en rises and after sel moves to the high core, code 12
-alterparam code=12
-alterparam en_start=0
+* held code at both ends of the supply range
+alterparam code = $held
+alterparam supply_select = 1
 reset
-tran 10p 200n
-let half = mean(v(vcc))/2
-* 90% of the base at code 12 from the sweep
-let target = 0.9*base_final
-meas tran idac_off find i(vidac) at=15n
-meas tran core_off find i(vcore_low) at=15n
-meas tran en_at when v(en)=$&half rise=1
-meas tran base_at when v(base_low)=$&target rise=1
-meas tran feed_volts find v(vbias) at=base_at
-meas tran base_volts find v(base_low) at=base_at
-meas tran feed_amps find i(vbase_low) at=base_at
-meas tran sel_at when v(sel)=$&half rise=1
-meas tran high_at when v(base_high)=$&target rise=1
-meas tran low_end find v(base_low) at=200n
-meas tran high_end find v(base_high) at=200n
-let t90_base_ns = (base_at - en_at)*1e9
-let t90_select_ns = (high_at - sel_at)*1e9
-let switch_ohm = (feed_volts - base_volts)/feed_amps
-* nominal 24 pF of base bypass
-let switch_tau_ns = switch_ohm*24e-12*1e9
-let idac_off_ua = idac_off*1e6
-let core_off_ua = core_off*1e6
-echo "idac_off_ua = $&idac_off_ua"
-echo "core_off_ua = $&core_off_ua"
-echo "t90_base_ns = $&t90_base_ns"
-echo "t90_select_ns = $&t90_select_ns"
-echo "base_final_v = $&base_final"
-echo "high_end_v = $&high_end"
+op
+let const.core_low_supply = i(vcollector_low)
+let headroom_held_1v08_v = v(vcc) - v(vbias)
+echo "headroom_held_1v08_v = $&headroom_held_1v08_v"
+alterparam supply_select = 2
+reset
+op
+let core_supply_pct = 100*(i(vcollector_low)/core_low_supply - 1)
+echo "core_supply_pct = $&core_supply_pct"
+
+* code 31 at the bottom of the supply range
+alterparam code = 31
+alterparam supply_select = 1
+reset
+op
+let headroom_1v08_v = v(vcc) - v(vbias)
+echo "headroom_1v08_v = $&headroom_1v08_v"
+
+* held code at the corner's supply
+alterparam code = $held
+alterparam supply_select = 0
+reset
+op
+let const.base_final = v(base_low)
+let vbias_v = v(vbias)
+let core_held_ma = i(vcollector_low)*1e3
+let replica_ua = (i(vbias_supply) - i(vidac))*1e6
+let mirror_ratio = (i(vbias_supply) - i(vidac))/i(vidac)
+echo "vbias_v = $&vbias_v"
+echo "core_held_ma = $&core_held_ma"
+echo "replica_ua = $&replica_ua"
+echo "mirror_ratio = $&mirror_ratio"
+
+* start-up of the low base from a long-off state, then sel moves to the high core
+alterparam en_on = 0
+reset
+tran 20p 300n
+let half = v(vcc)[0]/2
+let low_10 = 0.1*base_final
+let low_90 = 0.9*base_final
+meas tran idd_off avg i(vbias_supply) from=1n to=4n
+meas tran en_at when v(en)=half rise=1
+meas tran base_10 when v(base_low)=low_10 rise=1
+meas tran base_90 when v(base_low)=low_90 rise=1
+meas tran charge integ i(vbase_low) from=en_at to=base_90
+meas tran feed_volts find v(vbias) at=base_90
+meas tran base_volts find v(base_low) at=base_90
+meas tran feed_amps find i(vbase_low) at=base_90
+meas tran sel_at when v(sel)=half rise=1
+meas tran high_90 when v(base_high)=low_90 rise=1
+meas tran low_off_at when v(base_low)=0.1 fall=1 td=sel_at
+meas tran low_end avg v(base_low) from=280n to=300n
+let idd_off_ua = idd_off*1e6
+let t_base_ns = (base_90 - en_at)*1e9
+let t_base_10_90_ns = (base_90 - base_10)*1e9
+let t_select_ns = (high_90 - sel_at)*1e9
+let t_clamp_ns = (low_off_at - sel_at)*1e9
+* base capacitance from the charge delivered up to 90%
+let base_pf = charge/low_90*1e12
+let feed_ohm = (feed_volts - base_volts)/feed_amps
+let feed_tau_ns = feed_ohm*base_pf*1e-3
+echo "idd_off_ua = $&idd_off_ua"
+echo "t_base_ns = $&t_base_ns"
+echo "t_base_10_90_ns = $&t_base_10_90_ns"
+echo "t_select_ns = $&t_select_ns"
+echo "t_clamp_ns = $&t_clamp_ns"
+echo "base_pf = $&base_pf"
+echo "feed_ohm = $&feed_ohm"
+echo "feed_tau_ns = $&feed_tau_ns"
 echo "low_end_v = $&low_end"
-echo "switch_ohm = $&switch_ohm"
-echo "switch_tau_ns = $&switch_tau_ns"
+
+* settling after the code steps from 15 to 16 with both cores off, every bit toggling
+* The time is the last moment that the bias supply current lies outside 1% of its final value.
+alterparam t_en = 1u
+alterparam t_sel = 1u
+alterparam code = 15
+alterparam code_after = 16
+reset
+tran 20p 300n
+meas tran code_final avg i(vbias_supply) from=280n to=300n
+let outside = abs(i(vbias_supply) - code_final) gt 0.01*code_final
+let t_code_ns = (vecmax(time*outside) - 20n)*1e9
+echo "t_code_ns = $&t_code_ns"
 .endc
 
 .end

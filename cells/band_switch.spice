@@ -29,12 +29,13 @@ xen_high_p en_high high_off vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0
 xen_high_n en_high high_off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * steering pair
-* 128 um, about 30 ohm as the base settles at slow_cold, so the switch adds under 1 ns
+* en acts here alone, so bias_dac and the replica stay biased while both cores are off.
+* 128 um feeds the base through about 50 ohm, 0.2 ns against its 4 pF
 xpass_low base_low low_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
 xpass_high base_high high_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
 
 * base clamps
-* 4 um brings an idle base under 0.1 V within 25 ns and holds its core off
+* 4 um takes an idle 4 pF base under 0.1 V in about 7 ns at slow_cold and holds its core off
 xclamp_low base_low low_off gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xclamp_high base_high high_off gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 

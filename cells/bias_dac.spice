@@ -1,7 +1,8 @@
-.subckt bias_dac iref code4 code3 code2 code1 code0 en idac gnd
+.subckt bias_dac iref code4 code3 code2 code1 code0 idac gnd
 
 * junctions for even ng, with wf = w/ng: as = wf*(0.68u + (ng/2-1)*0.38u), ad = ng*wf*0.19u,
-* ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
+* ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u), and for ng=1
+* as = ad = w*0.34u, ps = pd = 2*(w + 0.34u)
 
 * reference diode
 * ref_bias mirrors iref with the same unit, so these four devices must not be resized or merged.
@@ -10,31 +11,87 @@ xreference2 iref iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4
 xreference3 iref iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xreference4 iref iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* enable switch
-* one 2 um finger per 20 uA of full scale, about 60 mV at 620 uA
-xenable idac en common gnd sg13_lv_nmos w=64u l=0.13u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+* bit 0, 1 unit
+* Each unit is a reference unit under a 32/1 shield on the same gate, a self-cascode that
+* holds idac within about 0.3% over the supply range. The switch sits between the units and
+* their shields, so an idle bit keeps its shield source up and a code step moves iref by
+* tens of mV instead of about 0.2 V.
+xunit0_0 unit0 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xshield0_0 idac iref shield0 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* 1 um of switch per unit, under 1 mV at 5 uA
+xswitch0 shield0 code0 unit0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* bit 0, 20 uA
-* 2 um of switch per 20 uA, so every bit drops the same 40 mV at full scale
-xswitch0 common code0 drain0 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* one 2 um finger per 5 uA unit, one device a bit so its mismatch draw scales with its area
-xunit0 drain0 iref gnd gnd sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* bit 1, 2 units
+xunit1_0 unit1 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit1_1 unit1 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xshield1_0 idac iref shield1 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield1_1 idac iref shield1 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xswitch1 shield1 code1 unit1 gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
-* bit 1, 40 uA
-xswitch1 common code1 drain1 gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xunit1 drain1 iref gnd gnd sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* bit 2, 4 units
+xunit2_0 unit2 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit2_1 unit2 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit2_2 unit2 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit2_3 unit2 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xshield2_0 idac iref shield2 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield2_1 idac iref shield2 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield2_2 idac iref shield2 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield2_3 idac iref shield2 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xswitch2 shield2 code2 unit2 gnd sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
-* bit 2, 80 uA
-xswitch2 common code2 drain2 gnd sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xunit2 drain2 iref gnd gnd sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* bit 3, 8 units
+xunit3_0 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit3_1 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit3_2 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit3_3 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit3_4 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit3_5 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit3_6 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit3_7 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xshield3_0 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield3_1 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield3_2 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield3_3 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield3_4 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield3_5 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield3_6 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield3_7 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xswitch3 shield3 code3 unit3 gnd sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
-* bit 3, 160 uA
-xswitch3 common code3 drain3 gnd sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-xunit3 drain3 iref gnd gnd sg13_lv_nmos w=64u l=2u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
-
-* bit 4, 320 uA
-xswitch4 common code4 drain4 gnd sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-xunit4 drain4 iref gnd gnd sg13_lv_nmos w=128u l=2u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u
+* bit 4, 16 units
+xunit4_0 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_1 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_2 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_3 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_4 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_5 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_6 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_7 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_8 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_9 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_10 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_11 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_12 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_13 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_14 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit4_15 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xshield4_0 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_1 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_2 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_3 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_4 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_5 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_6 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_7 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_8 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_9 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_10 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_11 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_12 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_13 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_14 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xshield4_15 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xswitch4 shield4 code4 unit4 gnd sg13_lv_nmos w=16u l=0.13u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
 
 * wire estimate
 cw_code4 code4 gnd 6f
@@ -42,6 +99,16 @@ cw_code3 code3 gnd 6f
 cw_code2 code2 gnd 6f
 cw_code1 code1 gnd 6f
 cw_code0 code0 gnd 6f
-cw_en en gnd 8f
-cw_idac idac gnd 5f
-.ends
+cw_unit4 unit4 gnd 18f
+cw_shield4 shield4 gnd 18f
+cw_unit3 unit3 gnd 10f
+cw_shield3 shield3 gnd 10f
+cw_unit2 unit2 gnd 6f
+cw_shield2 shield2 gnd 6f
+cw_unit1 unit1 gnd 4f
+cw_shield1 shield1 gnd 4f
+cw_unit0 unit0 gnd 3f
+cw_shield0 shield0 gnd 3f
+cw_iref iref gnd 20f
+cw_idac idac gnd 20f
+.ends bias_dac

@@ -3,19 +3,34 @@
 * junctions for even ng, with wf = w/ng: as = wf*(0.68u + (ng/2-1)*0.38u), ad = ng*wf*0.19u,
 * ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
 
-* pmos mirror, one to four
-* wide, short fingers keep the mirror near weak inversion, where the output needs the least voltage
-xdiode idac idac vcc vcc sg13_lv_pmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xoutput1 vbias idac vcc vcc sg13_lv_pmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xoutput2 vbias idac vcc vcc sg13_lv_pmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xoutput3 vbias idac vcc vcc sg13_lv_pmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xoutput4 vbias idac vcc vcc sg13_lv_pmos w=80u l=0.3u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* pmos mirror, one to six
+* Each device is a self-cascode, a 400/0.5 top in its linear region under a 2400/0.5 bottom on
+* the same gate. The output keeps its ratio within 4% down to 0.1 V across it (code 31 at
+* slow_cold) and moves about 1% over the supply range, where one 1 um device of the same area
+* moved 4 to 5%.
+xdiode_top diode_shield idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+xdiode idac idac diode_shield vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
+xoutput_top1 output_shield1 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+xoutput1 vbias idac output_shield1 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
+xoutput_top2 output_shield2 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+xoutput2 vbias idac output_shield2 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
+xoutput_top3 output_shield3 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+xoutput3 vbias idac output_shield3 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
+xoutput_top4 output_shield4 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+xoutput4 vbias idac output_shield4 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
+xoutput_top5 output_shield5 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+xoutput5 vbias idac output_shield5 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
+xoutput_top6 output_shield6 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+xoutput6 vbias idac output_shield6 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
 
 * core replica
-* half the core's emitters on twice its emitter return, rppd and choke together, within 2% at every corner
-xreplica vbias vbias emitter gnd npn13G2 Nx=5
-xemitter emitter gnd gnd rppd w=2u l=1.5u b=0
+* A tenth of the core's 40 emitters on ten times its 12 ohm emitter return, so the core
+* carries ten times the replica's current. Change the emitter count or the return here.
+xreplica vbias vbias emitter gnd npn13G2 Nx=4
+* 120 ohm
+xemitter emitter gnd gnd rppd w=4u l=1.58u b=0
 
 * wire estimate
-cw_vbias vbias gnd 5f
-.ends
+cw_idac idac gnd 30f
+cw_vbias vbias gnd 30f
+.ends replica

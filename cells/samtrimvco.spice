@@ -19,7 +19,7 @@ remit_high choke_emit_high gnd {2*3.14159265*fcoil*lchoke/qcoil}
 
 * bias
 xref iref vfix vdet vcc gnd ref_bias
-xdac iref code4 code3 code2 code1 code0 en idac gnd bias_dac
+xdac iref code4 code3 code2 code1 code0 idac gnd bias_dac
 xrep idac vbias vcc gnd replica
 xsw vbias sel en base_low base_high en_low en_high vcc gnd band_switch
 
