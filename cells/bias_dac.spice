@@ -13,12 +13,12 @@ xreference4 iref iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4
 
 * bit 0, 1 unit
 * Each unit is a reference unit under a 32/1 shield on the same gate, a self-cascode that
-* holds idac within about 0.3% over the supply range. The switch sits between the units and
-* their shields, so an idle bit keeps its shield source up and a code step moves iref by
-* tens of mV instead of about 0.2 V.
+* holds idac within 0.5% over the supply range. The switch sits between the units and their
+* shields, so a code step moves iref by about 20 mV, where a switch above the shields let the
+* idle drains fall to ground and moved it by 0.2 V.
 xunit0_0 unit0 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xshield0_0 idac iref shield0 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* 1 um of switch per unit, under 1 mV at 5 uA
+* 1 um of switch per unit, 4 to 7 mV at 5 uA
 xswitch0 shield0 code0 unit0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bit 1, 2 units

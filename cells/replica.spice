@@ -4,10 +4,10 @@
 * ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
 
 * pmos mirror, one to six
-* Each device is a self-cascode, a 400/0.5 top in its linear region under a 2400/0.5 bottom on
-* the same gate. The output keeps its ratio within 4% down to 0.1 V across it (code 31 at
-* slow_cold) and moves about 1% over the supply range, where one 1 um device of the same area
-* moved 4 to 5%.
+* Each device is a self-cascode, a 400/0.5 device at the supply in its linear region and a
+* 2400/0.5 device below it on the same gate. The output keeps its ratio within 4% down to
+* 0.1 V across it (code 31 at slow_cold) and moves about 1% over the supply range, where a
+* plain mirror of 1 um length moved 2.5 to 5%.
 xdiode_top diode_shield idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
 xdiode idac idac diode_shield vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
 xoutput_top1 output_shield1 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
