@@ -1,6 +1,6 @@
 bias dac, replica and band switch into the bases of both cores
 
-.param code=15 code_after=-1 supply_select=0 en_on=1 t_en=5n t_sel=150n t_step=20n
+.param code=15 code_after=-1 supply_select=0 en_on=1 t_en=5n t_sel=100n t_step=20n
 .param code_next={code_after < 0 ? code : code_after}
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 * supply_select picks the corner's supply (0), 1.08 V (1) or 1.32 V (2)
@@ -156,7 +156,7 @@ echo "mirror_ratio = $&mirror_ratio"
 * start-up of the low base from a long-off state, then sel moves to the high core
 alterparam en_on = 0
 reset
-tran 20p 300n
+tran 20p 200n
 let half = v(vcc)[0]/2
 let low_10 = 0.1*base_final
 let low_90 = 0.9*base_final
@@ -171,7 +171,7 @@ meas tran feed_amps find i(vbase_low) at=base_90
 meas tran sel_at when v(sel)=half rise=1
 meas tran high_90 when v(base_high)=low_90 rise=1
 meas tran low_off_at when v(base_low)=0.1 fall=1 td=sel_at
-meas tran low_end avg v(base_low) from=280n to=300n
+meas tran low_end avg v(base_low) from=180n to=200n
 let idd_off_ua = idd_off*1e6
 let t_base_ns = (base_90 - en_at)*1e9
 let t_base_10_90_ns = (base_90 - base_10)*1e9
