@@ -7,7 +7,7 @@ samtrimvco pushing, one core held at its trimmed code at vtune 0.6 V and one sup
 
 * schedule, ns
 * en rises after time zero, since a transient has no noise to start the core from its operating point
-.param t_en={5+en_delay} t_window=80 t_length=22
+.param t_en={5+en_delay} t_window=50 t_length=21
 
 vvdd vdd 0 {supply}
 xdut iref vtune sel en code4 code3 code2 code1 code0 clk cmp out vdd 0 samtrimvco

@@ -197,15 +197,17 @@ class Pushing(unittest.TestCase):
         waves["vdd"] = np.full(len(waves["time"]), supply)
         return vco_measure.held_frequency(waves)
 
-    def runs(self, supplies, rates, nulls=(0.0, 0.0)):
-        return {core: {"first": self.held(supplies[0], rates[core][0]),
-                       "second": self.held(supplies[1], rates[core][1]),
-                       "null": self.held(supplies[0], rates[core][0] + nulls[core])} for core in (0, 1)}
+    def runs(self, supplies, rates, null=0.0):
+        found = {core: {"first": self.held(supplies[0], rates[core][0]),
+                        "second": self.held(supplies[1], rates[core][1])} for core in (0, 1)}
+        found[1]["null"] = self.held(supplies[0], rates[1][0] + null)
+        return found
 
     def test_held_frequency(self):
-        rate, supply = self.held(1.26, 2815.0)
+        rate, supply, swing = self.held(1.26, 2815.0)
         self.assertAlmostEqual(rate / 1e6, 2815.0, delta=0.05)
         self.assertAlmostEqual(supply, 1.26)
+        self.assertAlmostEqual(swing, 400, delta=2)
 
     def test_slope_and_sign(self):
         up = vco_measure.pushing(self.runs((1.2, 1.26), {0: (2800.0, 2801.2), 1: (3000.0, 2997.0)}))
@@ -217,11 +219,12 @@ class Pushing(unittest.TestCase):
         self.assertAlmostEqual(down["pushing_high_mhz_per_v"], -30, delta=1)
         self.assertAlmostEqual(down["pushing_mhz_per_v"], 30, delta=1)
 
-    def test_null_worst_in_both_orders(self):
-        first = vco_measure.pushing(self.runs((1.2, 1.26), {0: (2800.0, 2800.6), 1: (3000.0, 3000.6)}, nulls=(0.3, -0.06)))
-        second = vco_measure.pushing(self.runs((1.2, 1.26), {0: (2800.0, 2800.6), 1: (3000.0, 3000.6)}, nulls=(-0.06, 0.3)))
-        for figures in (first, second):
+    def test_null_magnitude(self):
+        for null in (0.3, -0.3):
+            figures = vco_measure.pushing(self.runs((1.2, 1.26), {0: (2800.0, 2800.6), 1: (3000.0, 3000.6)}, null=null))
             self.assertAlmostEqual(figures["null_mhz_per_v"], 5, delta=0.5)
+        quiet = vco_measure.pushing(self.runs((1.2, 1.26), {0: (2800.0, 2800.6), 1: (3000.0, 3000.6)}))
+        self.assertLess(quiet["null_mhz_per_v"], 0.5)
 
     def test_one_supply_fails(self):
         with self.assertRaises(vco_measure.MeasureError):

@@ -215,7 +215,7 @@ def macro(waves):
 
 
 def held_frequency(waves):
-    """(frequency, mean supply) in the one window of a held-code run, at least 50 periods long."""
+    """(frequency, mean supply, mVpp at out) in the one window of a held-code run, at least 50 periods long."""
     time, out, mark, vdd = need(waves, "time", "out", "mark", "vdd")
     found = windows(time, mark, 1)
     if len(found) != 1:
@@ -224,29 +224,33 @@ def held_frequency(waves):
     rate = frequency(time, out, start, end, least=50)
     if rate is None:
         raise MeasureError(f"fewer than 50 periods in the window at {start * 1e9:.3f} ns")
-    return rate, float(np.mean(part(time, vdd, start, end)[1]))
+    return rate, float(np.mean(part(time, vdd, start, end)[1])), 1e3 * peak_to_peak(time, out, start, end)
 
 
 def pushing(runs):
-    """Figures from runs[core][case] = (frequency, supply), with cases first, second and null.
+    """Figures from runs[core][case] = (frequency, supply, mVpp), with cases first and second for each core
+    and null for the high core.
 
     first and second differ in supply alone; null repeats first's supply with the enable moved, and its
     slope is taken over the supply difference of the other two.
     """
     figures = {}
     for core, name in ((0, "low"), (1, "high")):
-        if core not in runs or set(runs[core]) != {"first", "second", "null"}:
-            raise MeasureError(f"the {name} core lacks a run at each supply and the null run")
-        (first, supply), (second, other), (null, again) = (runs[core][case] for case in ("first", "second", "null"))
+        cases = {"first", "second", "null"} if core else {"first", "second"}
+        if core not in runs or set(runs[core]) != cases:
+            raise MeasureError(f"the {name} core lacks one of its runs: {sorted(cases)}")
+        (first, supply, swing), (second, other, _) = runs[core]["first"], runs[core]["second"]
         if abs(other - supply) < 0.01:
             raise MeasureError(f"the {name} core's two runs are at one supply")
-        if abs(again - supply) > 1e-3:
-            raise MeasureError(f"the {name} core's null run is not at the first run's supply")
         figures[f"pushing_{name}_mhz_per_v"] = (second - first) / (other - supply) / 1e6
-        figures[f"null_{name}_mhz_per_v"] = (null - first) / (other - supply) / 1e6
         figures[f"f_{name}_mhz"] = first / 1e6
+        figures[f"amp_{name}_mvpp"] = swing
+    null, again, _ = runs[1]["null"]
+    first, supply, _ = runs[1]["first"]
+    if abs(again - supply) > 1e-3:
+        raise MeasureError("the null run is not at the first run's supply")
+    figures["null_mhz_per_v"] = abs(null - first) / abs(runs[1]["second"][1] - supply) / 1e6
     figures["pushing_mhz_per_v"] = max(abs(figures["pushing_low_mhz_per_v"]), abs(figures["pushing_high_mhz_per_v"]))
-    figures["null_mhz_per_v"] = max(abs(figures["null_low_mhz_per_v"]), abs(figures["null_high_mhz_per_v"]))
     return figures
 
 
