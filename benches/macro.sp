@@ -1,19 +1,19 @@
-samtrimvco whole macro: trim each core at vtune 0.1 V, read both vtune ends, start up from long off
+samtrimvco whole macro: trim each core at vtune 0.1 V, read both vtune ends, start up at 1.1 V from off
 
 .include ../cells/samtrimvco.spice
 .include trim_io.inc
 
-* schedule of one core, ns
-* the search starts on the clock edge at t_start and runs six trials of t_trial (WAIT_CYCLES + 2 periods)
-* en rises just after the first trial's code, so the first trial is the start-up at vtune 0.1 V
-.param t_start=55 t_trial=80 t_read=15 t_port=60 t_off=100 t_final=60
-.param t_done={t_start+6*t_trial+5}
-.param t_up={t_done+t_read}
-.param t_down={t_up+t_port+t_read}
-.param t_again={t_down+t_off}
-.param t_back={t_again+t_final+t_read}
-* the high core's slot starts on a whole clock period, so its start pulse straddles an edge
-.param t_high={10*ceil((t_back+t_port)/10)}
+* schedule, ns
+* each search starts on the clock edge at t_search and runs six trials of t_trial (WAIT_CYCLES + 2
+* periods). en rises just after the first trial's code, so that trial is the start-up at vtune 0.1 V.
+* both cores are searched at vtune 0.1 V before vtune moves, so the tuning port settles once, with both
+* cores off, and each start-up at vtune 1.1 V comes after the core has been off since its search.
+.param t_trial=80 t_read=15 t_port=250 t_final=60
+.param t_search_low=55 t_read_low={t_search_low+6*t_trial+5}
+.param t_search_high={t_read_low+t_read+20} t_read_high={t_search_high+6*t_trial+5}
+.param t_up={t_read_high+t_read}
+.param t_on_low={t_up+t_port} t_end_low={t_on_low+t_final+t_read}
+.param t_on_high={t_end_low+2} t_end_high={t_on_high+t_final+t_read}
 
 * supply and macro
 vvdd vdd 0 {vdd}
@@ -29,30 +29,30 @@ vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 
 * vtune through a 500 ohm source with 10 pF at the pin
-vvt vtune_src 0 pwl(0 0.1
-+ {t_up*1n} 0.1 {t_up*1n+1n} 1.1 {t_back*1n} 1.1 {t_back*1n+1n} 0.1
-+ {(t_high+t_up)*1n} 0.1 {(t_high+t_up)*1n+1n} 1.1)
+vvt vtune_src 0 pwl(0 0.1 {t_up*1n} 0.1 {t_up*1n+1n} 1.1)
 rvt vtune_src vtune 500
 cvt vtune 0 10p
 
-* enable: on for the search, off for t_off, on again for the start-up at vtune 1.1 V
+* enable: each search, then each start-up at vtune 1.1 V
 ven en_src 0 pwl(0 0
-+ {(t_start+1)*1n} 0 {(t_start+1)*1n+200p} {vdd} {t_down*1n} {vdd} {t_down*1n+200p} 0
-+ {t_again*1n} 0 {t_again*1n+200p} {vdd} {t_back*1n} {vdd} {t_back*1n+200p} 0
-+ {(t_high+t_start+1)*1n} 0 {(t_high+t_start+1)*1n+200p} {vdd} {(t_high+t_down)*1n} {vdd} {(t_high+t_down)*1n+200p} 0
-+ {(t_high+t_again)*1n} 0 {(t_high+t_again)*1n+200p} {vdd})
++ {(t_search_low+1)*1n} 0 {(t_search_low+1)*1n+200p} {vdd} {(t_read_low+t_read)*1n} {vdd} {(t_read_low+t_read)*1n+200p} 0
++ {(t_search_high+1)*1n} 0 {(t_search_high+1)*1n+200p} {vdd} {t_up*1n} {vdd} {t_up*1n+200p} 0
++ {t_on_low*1n} 0 {t_on_low*1n+200p} {vdd} {t_end_low*1n} {vdd} {t_end_low*1n+200p} 0
++ {t_on_high*1n} 0 {t_on_high*1n+200p} {vdd})
 ren en_src en 200
 
-* core select, high core from the end of the low core's slot
-vsel sel_src 0 pwl(0 0 {t_back*1n+1n} 0 {t_back*1n+1.2n} {vdd})
+* core select, moved while en is low
+.param t_sel_high={t_read_low+t_read+2} t_sel_low={t_up+2} t_sel_again={t_end_low+1}
+vsel sel_src 0 pwl(0 0 {t_sel_high*1n} 0 {t_sel_high*1n+200p} {vdd} {t_sel_low*1n} {vdd} {t_sel_low*1n+200p} 0
++ {t_sel_again*1n} 0 {t_sel_again*1n+200p} {vdd})
 rsel sel_src sel 200
 
 * logic controls
-* start is high across the edge at t_start alone
+* start is high across the edges at t_search_low and t_search_high alone
 vrst rst_src 0 pwl(0 0 30n 0 30.2n {vdd})
 rrst rst_src rst_n 200
-vstart start_src 0 pwl(0 0 {t_start*1n-3n} 0 {t_start*1n-2.8n} {vdd} {t_start*1n+3n} {vdd} {t_start*1n+3.2n} 0
-+ {(t_high+t_start)*1n-3n} 0 {(t_high+t_start)*1n-2.8n} {vdd} {(t_high+t_start)*1n+3n} {vdd} {(t_high+t_start)*1n+3.2n} 0)
+vstart start_src 0 pwl(0 0 {t_search_low*1n-3n} 0 {t_search_low*1n-2.8n} {vdd} {t_search_low*1n+3n} {vdd} {t_search_low*1n+3.2n} 0
++ {t_search_high*1n-3n} 0 {t_search_high*1n-2.8n} {vdd} {t_search_high*1n+3n} {vdd} {t_search_high*1n+3.2n} 0)
 rstart start_src start 200
 vload load 0 0
 vcode_in4 code_in4 0 0
@@ -61,17 +61,15 @@ vcode_in2 code_in2 0 0
 vcode_in1 code_in1 0 0
 vcode_in0 code_in0 0 0
 
-* windows: 1 at each vtune end after the search, 2 at the end of the start-up at vtune 1.1 V
-.param w1={t_done} w2={t_up+t_port} w3={t_again+t_final}
+* windows: 1 read at vtune 0.1 V after each search, 3 read at vtune 1.1 V at the end of each start-up
+.param w1={t_end_low-t_read} w2={t_end_high-t_read}
 vmark mark 0 pwl(0 0
-+ {w1*1n} 0 {w1*1n+10p} 1 {(w1+t_read)*1n} 1 {(w1+t_read)*1n+10p} 0
-+ {w2*1n} 0 {w2*1n+10p} 1 {(w2+t_read)*1n} 1 {(w2+t_read)*1n+10p} 0
-+ {w3*1n} 0 {w3*1n+10p} 2 {(w3+t_read)*1n} 2 {(w3+t_read)*1n+10p} 0
-+ {(t_high+w1)*1n} 0 {(t_high+w1)*1n+10p} 1 {(t_high+w1+t_read)*1n} 1 {(t_high+w1+t_read)*1n+10p} 0
-+ {(t_high+w2)*1n} 0 {(t_high+w2)*1n+10p} 1 {(t_high+w2+t_read)*1n} 1 {(t_high+w2+t_read)*1n+10p} 0
-+ {(t_high+w3)*1n} 0 {(t_high+w3)*1n+10p} 2 {(t_high+w3+t_read)*1n} 2 {(t_high+w3+t_read)*1n+10p} 0)
++ {t_read_low*1n} 0 {t_read_low*1n+10p} 1 {(t_read_low+t_read)*1n-10p} 1 {(t_read_low+t_read)*1n} 0
++ {t_read_high*1n} 0 {t_read_high*1n+10p} 1 {(t_read_high+t_read)*1n-10p} 1 {(t_read_high+t_read)*1n} 0
++ {w1*1n} 0 {w1*1n+10p} 3 {t_end_low*1n-10p} 3 {t_end_low*1n} 0
++ {w2*1n} 0 {w2*1n+10p} 3 {t_end_high*1n-10p} 3 {t_end_high*1n} 0)
 
-.csparam t_stop={(t_high+w3+t_read+1)*1n}
+.csparam t_stop={t_end_high*1n}
 
 .save v(out) v(mark) v(sel) v(en) v(vtune) v(done_a) v(pass_a) v(code0) v(code1) v(code2) v(code3) v(code4)
 + v(xdut.col_low) v(xdut.xlow.e) v(xdut.col_high) v(xdut.xhigh.e) i(vvdd)

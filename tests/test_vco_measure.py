@@ -76,22 +76,25 @@ SEARCHES = {
 
 def standard(order=(0, 1), t90=((20e-9, 25e-9), (30e-9, 35e-9)), amps=((520, 480), (610, 450)),
              vces=((1.2, 1.3), (1.25, 1.1)), idds=(5.0, 6.0), searches=SEARCHES, trial=100e-9):
+    """Searches at vtune 0.1 V with a read after each, then a start-up of each core at 1.1 V, as macro.sp runs them."""
     schedule = Schedule()
     rates = {0: (2850.0, 2450.0), 1: (3100.0, 2700.0)}
+    held = {core: searches[core][0][-1] for core in (0, 1)}
     for core in order:
         codes, trial_amps = searches[core]
-        held = codes[-1]
-        first, second = (value / np.log(10) for value in t90[core])
+        first = t90[core][0] / np.log(10)
         schedule.add(20e-9, core, en=0, code=0, trimmed=0, vtune=0.1)
         for index, (code, mvpp) in enumerate(zip(codes, trial_amps)):
             schedule.add(trial, core, mvpp=mvpp, tau=first if index == 0 else None, code=code, trimmed=0, vtune=0.1)
-        for point in range(2):
-            schedule.add(3e-9, core, mvpp=500, code=held)
-            schedule.add(6e-9, core, mark=1, mhz=rates[core][point], mvpp=amps[core][point], vce=vces[core][point],
-                         ma=idds[core], code=held, vtune=(0.1, 1.1)[point])
-        schedule.add(10e-9, core, en=0, mvpp=0, code=held, vtune=1.1)
-        schedule.add(100e-9, core, mhz=2800, mvpp=500, tau=second, code=held, vtune=1.1)
-        schedule.add(8e-9, core, mark=2, mhz=2800, mvpp=500, tau=second, code=held, vtune=1.1)
+        schedule.add(3e-9, core, mvpp=amps[core][0], code=held[core], vtune=0.1)
+        schedule.add(6e-9, core, mark=1, mhz=rates[core][0], mvpp=amps[core][0], vce=vces[core][0], ma=idds[core],
+                     code=held[core], vtune=0.1)
+    for core in order:
+        second = t90[core][1] / np.log(10)
+        schedule.add(10e-9, core, en=0, mvpp=0, code=held[core], vtune=1.1)
+        schedule.add(100e-9, core, mhz=rates[core][1], mvpp=amps[core][1], tau=second, code=held[core], vtune=1.1)
+        schedule.add(8e-9, core, mark=3, mhz=rates[core][1], mvpp=amps[core][1], tau=second, vce=vces[core][1],
+                     ma=idds[core], code=held[core], vtune=1.1)
     return schedule
 
 
@@ -169,6 +172,14 @@ class Figures(unittest.TestCase):
         figures = self.measure(standard(trial=60e-9, t90=((20e-9, 25e-9), (22e-9, 24e-9))))
         self.assertAlmostEqual(figures["amp_low_below_mvpp"], 440, delta=2)
         self.assertAlmostEqual(figures["t90_max_ns"], 25, delta=0.75)
+
+    def test_passing_zero_is_no_search(self):
+        schedule = standard()
+        # a 1 ns zero where the code lines change from one held code to the other
+        index = next(i for i, piece in enumerate(schedule.pieces) if piece["mark"] == 3)
+        schedule.pieces.insert(index, dict(schedule.pieces[index - 1], length=1e-9, code=0))
+        figures = self.measure(schedule)
+        self.assertEqual((figures["code_low"], figures["code_high"]), (11, 14))
 
     def test_search_without_done_fails(self):
         schedule = standard()

@@ -1,7 +1,7 @@
 """Figures of the macro and pushing benches, from the raw files that their decks write.
 
-The deck marks its windows on the vector mark: 1 for a measurement after the trim, 2 for the last
-part of a start-up from a long-off state. The search's trials are found from the code lines and done.
+The deck marks its windows on the vector mark: 1 for a measurement after a search, 3 for one at the
+end of a start-up from off. The searches' trials are found from the code lines and done.
 sel, en and the logic lines are read against half the largest en level.
 """
 
@@ -105,18 +105,29 @@ def last_edge_before(time, signal, threshold, moment):
     return float(edges[-1])
 
 
-def trials(time, code, done, logic, start, end, count=6):
-    """(window start, window end, code) at the end of each trial of the search that runs in [start, end].
+def search_start(time, code, start, end, rest=5e-9):
+    """Where code leaves 0 in [start, end] after resting at 0 for at least rest; None if it never does.
 
-    The search is taken to start where code leaves 0 and to end where done rises, in count trials of one
-    length. Each window is the last quarter of a trial, at most 10 ns, ending 1 ns before the trial's edge.
+    The rest keeps a passing 0 between two held codes, while the code bits change one by one, from
+    counting as the start of a search.
     """
     keep = (time >= start) & (time <= end)
     t, held = time[keep], code[keep]
-    leaving = np.flatnonzero((held[:-1] == 0) & (held[1:] != 0))
-    if len(leaving) == 0:
-        raise MeasureError(f"no search starts between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
-    first = t[leaving[0] + 1]
+    zero = held == 0
+    for index in np.flatnonzero(zero[:-1] & ~zero[1:]):
+        before = np.flatnonzero(~zero[: index + 1])
+        since = t[before[-1] + 1] if len(before) else t[0]
+        if t[index] - since >= rest:
+            return t[index + 1]
+    return None
+
+
+def trials(time, code, done, logic, first, end, count=6):
+    """(window start, window end, code) at the end of each trial of a search that starts at first.
+
+    The search ends where done rises, in count trials of one length. Each window is the last quarter
+    of a trial, at most 10 ns, ending 1 ns before the trial's edge.
+    """
     edges = rising(time, done, logic)
     edges = edges[(edges > first) & (edges <= end)]
     if len(edges) == 0:
@@ -141,15 +152,25 @@ def macro(waves):
         raise MeasureError("en never rises")
     code = sum((bit > logic).astype(int) << index for index, bit in enumerate(bits))
 
-    # each core's slot, from sel
+    # one search for each core, in the slots that sel gives
     high = (sel > logic).astype(int)
-    turns = np.flatnonzero(np.diff(high))
-    if len(turns) != 1:
-        raise MeasureError("sel must change exactly once, between the two cores' slots")
-    slots = {high[0]: (time[0], time[turns[0]]), high[-1]: (time[turns[0] + 1], time[-1])}
+    bounds = [0, *(np.flatnonzero(np.diff(high)) + 1), len(time)]
+    searches = {}
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        core = int(high[first])
+        begin = search_start(time, code, time[first], time[last - 1])
+        if begin is None:
+            continue
+        if core in searches:
+            raise MeasureError(f"two searches for the {('low', 'high')[core]} core")
+        searches[core] = trials(time, code, done, logic, begin, time[last - 1])
+    for core, name in ((0, "low"), (1, "high")):
+        if core not in searches:
+            raise MeasureError(f"no search for the {name} core")
 
+    # read windows: 1 after a search, 3 at the end of a start-up
     cores = {0: [], 1: []}
-    for start, end in windows(time, mark, 1):
+    for start, end in windows(time, mark, 1) + windows(time, mark, 3):
         middle = 0.5 * (start + end)
         core = int(level_at(time, sel, middle) > logic)
         rate = frequency(time, out, start, end)
@@ -166,15 +187,13 @@ def macro(waves):
         if not cores[core]:
             raise MeasureError(f"no measurement window for the {name} core")
 
-    # start-ups: the search's first trial, and each window 2
+    # start-ups: each search's first trial, and each window 3
     starts = {0: [], 1: []}
-    searches = {}
     for core in (0, 1):
-        searches[core] = trials(time, code, done, logic, *slots[core])
         start, end, _ = searches[core][0]
         edge = last_edge_before(time, en, logic, start)
         starts[core].append(settle_time(time, out, edge, start, end))
-    for start, end in windows(time, mark, 2):
+    for start, end in windows(time, mark, 3):
         core = int(level_at(time, sel, 0.5 * (start + end)) > logic)
         edge = last_edge_before(time, en, logic, start)
         starts[core].append(settle_time(time, out, edge, start, end))
