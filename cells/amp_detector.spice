@@ -1,43 +1,48 @@
 .subckt amp_detector out vdet detp detn vcc gnd
 
-* shared base bias
-* 0.4 of the ref_bias mirror, 3.8 uA
-xfeed feed vdet vcc vcc sg13_lv_pmos w=64u l=16u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
-* the followers' vbe plus about 0.1 V, so both peak nodes rest near 0.12 V
-xref_diode feed feed ref_low gnd npn13G2 Nx=1
-* 24 kohm, 90 mV at 3.8 uA, kept low for the feed's headroom at slow_cold
-xref_resistor ref_low gnd gnd rppd w=1u l=92u b=0
-xfeed_bypass feed gnd cap_cmim w=10u l=10u
+* junctions for even ng, with wf = w/ng: as = wf*(0.68u + (ng/2-1)*0.38u), ad = ng*wf*0.19u,
+* ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
+
+* base bias
+* 0.6 of the ref_bias mirror, 6 uA
+xfeed bias_high vdet vcc vcc sg13_lv_pmos w=96u l=16u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u
+xdiode bias_high bias_high bias_common gnd npn13G2 Nx=1
+* the signal base sits a fixed fraction of a vbe below the replica base. That offset falls
+* with temperature as the detector's conversion loss rises, so the threshold at out stays put.
+xstring_top bias_high bias_low gnd rppd w=0.5u l=157u b=0
+xstring_bottom bias_low bias_common gnd rppd w=0.5u l=563u b=0
+* common level of both peak nodes, about 0.13 V
+xcommon bias_common gnd gnd rppd w=0.5u l=42u b=0
+xbias_bypass bias_high gnd cap_cmim w=10u l=10u
+xlow_bypass bias_low gnd cap_cmim w=10u l=10u
 
 * signal peak detector
-* 38 fF, light on out
-xsig_couple out sig_base cap_cmim w=5u l=5u
-* 26 kohm, far above the coupling reactance at 2.8 GHz
-xsig_bias feed sig_base gnd rppd w=0.5u l=100u b=0
+* 0.2 pF, ten times the base's own capacitance, so the coupling loss barely moves with corner
+xsig_couple out sig_base cap_cmim w=11.5u l=11.5u
+xsig_bias bias_low sig_base gnd rppd w=0.5u l=96u b=0
 * base-emitter junction as the diode, collector on vcc so that its substrate capacitance does
 * not load the coupled node
 xsig_follow vcc sig_base sig_peak gnd npn13G2 Nx=1
-* 0.1 pF hold
-xsig_hold sig_peak gnd cap_cmim w=8u l=8u
-* 50 kohm bleed, tapped at 0.40 for detp
-xsig_top sig_peak detp gnd rppd w=0.5u l=115u b=0
-xsig_bottom detp gnd gnd rppd w=0.5u l=77u b=0
-* 0.3 pF on each comparator input takes the kickback
-xsig_tap_cap detp gnd cap_cmim w=14u l=14u
+xsig_hold sig_peak gnd cap_cmim w=11.5u l=11.5u
+* the bleed sets the signal device's current, about twice the replica's at the trip
+xsig_bleed sig_peak gnd gnd rppd w=0.5u l=75u b=0
+* series resistor and tap capacitor keep the comparator's kickback off the peak node
+xsig_isolate sig_peak detp gnd rppd w=0.5u l=58u b=0
+xsig_tap detp gnd cap_cmim w=11.5u l=11.5u
 
 * idle replica
-xrep_couple gnd rep_base cap_cmim w=5u l=5u
-xrep_bias feed rep_base gnd rppd w=0.5u l=100u b=0
+xrep_couple gnd rep_base cap_cmim w=11.5u l=11.5u
+xrep_bias bias_high rep_base gnd rppd w=0.5u l=96u b=0
 xrep_follow vcc rep_base rep_peak gnd npn13G2 Nx=1
-xrep_hold rep_peak gnd cap_cmim w=8u l=8u
-* same bleed, tapped at 0.69 for detn, which sets the threshold near 440 mVpp at tt in the macro
-xrep_top rep_peak detn gnd rppd w=0.5u l=59u b=0
-xrep_bottom detn gnd gnd rppd w=0.5u l=133u b=0
-xrep_tap_cap detn gnd cap_cmim w=14u l=14u
+xrep_hold rep_peak gnd cap_cmim w=11.5u l=11.5u
+xrep_bleed rep_peak gnd gnd rppd w=0.5u l=167u b=0
+xrep_isolate rep_peak detn gnd rppd w=0.5u l=58u b=0
+xrep_tap detn gnd cap_cmim w=11.5u l=11.5u
 
 * wire estimate
 cw_out out gnd 2f
 cw_sig_base sig_base gnd 3f
 cw_rep_base rep_base gnd 3f
-
+cw_bias_high bias_high gnd 3f
+cw_bias_low bias_low gnd 3f
 .ends amp_detector

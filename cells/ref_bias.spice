@@ -1,4 +1,4 @@
-.subckt ref_bias iref vfix vdet vcc gnd
+.subckt ref_bias iref vfix vdet isink vcc gnd
 
 * junctions for even ng, with wf = w/ng: as = wf*(0.68u + (ng/2-1)*0.38u), ad = ng*wf*0.19u,
 * ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
@@ -36,15 +36,24 @@ xfix_sense2 fix_sense iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p
 xfix_cascode fix_gate cascode fix_sense gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * varactor mirror
-* eight times the detector diode's width, deep in weak inversion, because vfix leaves
-* the output only about 0.15 V at slow_cold
-xfix_diode fix_gate fix_gate vcc vcc sg13_lv_pmos w=1280u l=16u ng=40 as=252.8p ad=243.2p ps=1359.8u pd=1295.2u
-xfix_out vfix fix_gate vcc vcc sg13_lv_pmos w=1280u l=16u ng=40 as=252.8p ad=243.2p ps=1359.8u pd=1295.2u
+* twenty to one, 200 uA into the load, so vfix sits on about 1 kohm
+xfix_diode fix_gate fix_gate vcc vcc sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 2 um length keeps the output within 0.05 V/V of vcc with 0.8 V to spare at slow_cold
+xfix_out vfix fix_gate vcc vcc sg13_lv_pmos w=160u l=2u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+
+* follower sink bias
+* 10 uA into the ef_buffer sink diode
+xsink_out isink fix_gate vcc vcc sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * varactor bias
-* about 0.2 V at tt from 10 uA, for the nmos varactor
-xload vfix gnd gnd rppd w=1u l=82u b=0
-* 1 pF bypass
-xbypass vfix gnd cap_cmim w=26u l=26u
+* about 0.2 V from 200 uA
+xload vfix gnd gnd rppd w=8u l=32u b=0
+* 40 pF, 40 ns with the load, against the charge that both varactor networks pass at a
+* vtune or supply step
+xbypass vfix gnd cap_cmim w=163u l=163u
+
+* wire estimate
+cw_fix_gate fix_gate gnd 5f
+cw_vfix vfix gnd 20f
 
 .ends ref_bias

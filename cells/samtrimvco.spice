@@ -18,7 +18,7 @@ lemit_high emit_high choke_emit_high {lchoke}
 remit_high choke_emit_high gnd {2*3.14159265*fcoil*lchoke/qcoil}
 
 * bias
-xref iref vfix vdet vcc gnd ref_bias
+xref iref vfix vdet isink vcc gnd ref_bias
 xdac iref code4 code3 code2 code1 code0 en idac gnd bias_dac
 xrep idac vbias vcc gnd replica
 xsw vbias sel en base_low base_high en_low en_high vcc gnd band_switch
@@ -28,7 +28,7 @@ xlow col_low coil_low emit_low base_low vtune vfix gnd vco_core_low
 xhigh col_high coil_high emit_high base_high vtune vfix gnd vco_core_high
 
 * output and trim path
-xbuf col_low col_high en_low en_high out vcc gnd ef_buffer
+xbuf col_low col_high en_low en_high isink out vcc gnd ef_buffer
 xdet out vdet detp detn vcc gnd amp_detector
 xcmp clk detp detn cmp vcc gnd strongarm
 .ends samtrimvco
