@@ -51,8 +51,8 @@ rclock clock clk 50
 * the low collector is driven through 25 ohm, which loads the tank enough that the biased low
 * core cannot oscillate on its own; part 1 leaves the drive open
 * collector envelope in volts peak: none, three levels, a step down and up, a ramp down and up
-venvelope envelope 0 pwl(0 0 100n 0 101n 0.24 200n 0.24 201n 0.29 300n 0.29 301n 0.34
-+ 400n 0.34 401n 0.24 500n 0.24 501n 0.34 550n 0.34 950n 0.24 1000n 0.24 1400n 0.34)
+venvelope envelope 0 pwl(0 0 60n 0 61n 0.22 120n 0.22 121n 0.34 180n 0.34 181n 0.5
++ 240n 0.5 241n 0.22 300n 0.22 301n 0.5 340n 0.5 640n 0.22 680n 0.22 980n 0.5)
 bdrive drive 0 v = v(envelope)*sin(2*3.14159265*2.8e9*time)
 rdrive drive drive_r {part > 0.5 ? 1e9 : 25}
 cdrive drive_r col_low 10p
@@ -82,48 +82,48 @@ xhold4 code4 hold4 vdd 0 sg13g2_buf_2
 * driven collector
 alterparam part = 0
 reset
-tran 10p 1400n 0 10p
+tran 10p 980n 0 10p
 let half = 0.5*v(vdd)[0]
 
 * current of ref_bias, detector and comparator, clocked, with no drive
-meas tran itrim avg i(vtrim) from=50n to=100n
+meas tran itrim avg i(vtrim) from=30n to=60n
 let idd_trim_ua = -1e6*itrim
 
 * levels, 1 ns before a rising edge
-meas tran cmp_at_0 find v(cmp) at=99n
-meas tran cmp_at_1 find v(cmp) at=199n
-meas tran cmp_at_2 find v(cmp) at=299n
-meas tran cmp_at_3 find v(cmp) at=399n
+meas tran cmp_at_0 find v(cmp) at=59n
+meas tran cmp_at_1 find v(cmp) at=119n
+meas tran cmp_at_2 find v(cmp) at=179n
+meas tran cmp_at_3 find v(cmp) at=239n
 let cmp_0 = cmp_at_0 gt half
 let cmp_1 = cmp_at_1 gt half
 let cmp_2 = cmp_at_2 gt half
 let cmp_3 = cmp_at_3 gt half
-meas tran out_pp1 pp v(out) from=180n to=200n
-meas tran out_pp2 pp v(out) from=280n to=300n
-meas tran out_pp3 pp v(out) from=380n to=400n
+meas tran out_pp1 pp v(out) from=100n to=120n
+meas tran out_pp2 pp v(out) from=160n to=180n
+meas tran out_pp3 pp v(out) from=220n to=240n
 let level1_mvpp = 1000*out_pp1
 let level2_mvpp = 1000*out_pp2
 let level3_mvpp = 1000*out_pp3
 
 * decision voltage at each level
 let decision = v(detp) - v(detn)
-meas tran decision_0 avg decision from=60n to=100n
-meas tran decision_1 avg decision from=160n to=200n
-meas tran decision_2 avg decision from=260n to=300n
-meas tran decision_3 avg decision from=360n to=400n
+meas tran decision_0 avg decision from=30n to=60n
+meas tran decision_1 avg decision from=100n to=120n
+meas tran decision_2 avg decision from=160n to=180n
+meas tran decision_3 avg decision from=220n to=240n
 let slope = (decision_3 - decision_1)/(out_pp3 - out_pp1)
 let zero_mvpp = level2_mvpp - 1000*decision_2/slope
 
-* steps at 400 ns and 500 ns
-meas tran fall_time when v(cmp)=$&half fall=1 from=400n to=500n
-meas tran rise_time when v(cmp)=$&half rise=1 from=500n to=550n
-let t_fall_ns = (fall_time - 400e-9)*1e9
-let t_rise_ns = (rise_time - 500e-9)*1e9
+* steps at 240 ns and 300 ns
+meas tran fall_time when v(cmp)=$&half fall=1 from=240n to=300n
+meas tran rise_time when v(cmp)=$&half rise=1 from=300n to=340n
+let t_fall_ns = (fall_time - 240e-9)*1e9
+let t_rise_ns = (rise_time - 300e-9)*1e9
 
 * trip from the two ramps, as the amplitude at out around each toggle, averaged so that the
 * detector lag cancels
-meas tran t_down when v(cmp)=$&half fall=1 from=550n to=1000n
-meas tran t_up when v(cmp)=$&half rise=1 from=1000n to=1400n
+meas tran t_down when v(cmp)=$&half fall=1 from=340n to=680n
+meas tran t_up when v(cmp)=$&half rise=1 from=680n to=980n
 let down_from = t_down - 5e-9
 let down_to = t_down + 5e-9
 let up_from = t_up - 5e-9
@@ -135,8 +135,8 @@ let trip_hysteresis_mvpp = 1000*(trip_up - trip_down)
 let cmp_offset_mvpp = trip_mvpp - zero_mvpp
 let slope_mv_per_mvpp = slope
 
-meas tran detp_rest_v avg v(detp) from=60n to=100n
-meas tran detn_rest_v avg v(detn) from=60n to=100n
+meas tran detp_rest_v avg v(detp) from=30n to=60n
+meas tran detn_rest_v avg v(detn) from=30n to=60n
 
 print cmp_0 cmp_1 cmp_2 cmp_3 level1_mvpp level2_mvpp level3_mvpp
 print trip_mvpp trip_hysteresis_mvpp zero_mvpp cmp_offset_mvpp slope_mv_per_mvpp
@@ -150,7 +150,7 @@ set offset = "$&cmp_offset_mvpp"
 alterparam part = 1
 set best = 1e9
 set trip_core = 0
-foreach code 16 24 31
+foreach code 12 20 31
   alterparam code = $code
   reset
   tran 8p 100n 0 8p

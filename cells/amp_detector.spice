@@ -9,8 +9,8 @@ xfeed bias_high vdet vcc vcc sg13_lv_pmos w=96u l=16u ng=6 as=23.04p ad=18.24p p
 xdiode bias_high bias_high bias_common gnd npn13G2 Nx=1
 * the signal base sits a fixed fraction of a vbe below the replica base. That offset falls
 * with temperature as the detector's conversion loss rises, so the threshold at out stays put.
-xstring_top bias_high bias_low gnd rppd w=0.5u l=157u b=0
-xstring_bottom bias_low bias_common gnd rppd w=0.5u l=563u b=0
+xstring_top bias_high bias_low gnd rppd w=0.5u l=144u b=0
+xstring_bottom bias_low bias_common gnd rppd w=0.5u l=576u b=0
 * common level of both peak nodes, about 0.13 V
 xcommon bias_common gnd gnd rppd w=0.5u l=42u b=0
 xbias_bypass bias_high gnd cap_cmim w=10u l=10u
