@@ -132,21 +132,22 @@ meas tran trip_down pp v(out) from=$&down_from to=$&down_to
 meas tran trip_up pp v(out) from=$&up_from to=$&up_to
 let trip_mvpp = 500*(trip_down + trip_up)
 let trip_hysteresis_mvpp = 1000*(trip_up - trip_down)
-let cmp_offset_mvpp = trip_mvpp - zero_mvpp
+let ramp_offset_mvpp = trip_mvpp - zero_mvpp
 let slope_mv_per_mvpp = slope
 
 meas tran detp_rest_v avg v(detp) from=30n to=60n
 meas tran detn_rest_v avg v(detn) from=30n to=60n
 
 print cmp_0 cmp_1 cmp_2 cmp_3 level1_mvpp level2_mvpp level3_mvpp
-print trip_mvpp trip_hysteresis_mvpp zero_mvpp cmp_offset_mvpp slope_mv_per_mvpp
+print trip_mvpp trip_hysteresis_mvpp zero_mvpp ramp_offset_mvpp slope_mv_per_mvpp
 print t_fall_ns t_rise_ns detp_rest_v detn_rest_v idd_trim_ua
 set slope = "$&slope"
-set offset = "$&cmp_offset_mvpp"
+set offset = "$&ramp_offset_mvpp"
 
 * low core at fixed codes
 * each code's trip is its own amplitude less its decision voltage over the slope above, so it
-* carries the core's own waveform, and the comparator's offset is added from the ramps
+* carries the core's own waveform, and the ramps' own difference from the static levels is
+* added; a code under 100 mVpp is never taken
 alterparam part = 1
 set best = 1e9
 set trip_core = 0
@@ -167,7 +168,7 @@ foreach code 12 20 31
   echo code{$code}_decision_mv = $&core_mv
   echo code{$code}_cmp = $&core_high
   echo code{$code}_trip_mvpp = $&core_trip
-  let distance = abs(core_mv)
+  let distance = abs(core_mv) + 1e9*(core_mvpp lt 100)
   if distance < $best
     set best = "$&distance"
     set trip_core = "$&core_trip"

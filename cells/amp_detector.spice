@@ -11,7 +11,7 @@ xdiode bias_high bias_high bias_common gnd npn13G2 Nx=1
 * with temperature as the detector's conversion loss rises, so the threshold at out stays put.
 xstring_top bias_high bias_low gnd rppd w=0.5u l=144u b=0
 xstring_bottom bias_low bias_common gnd rppd w=0.5u l=576u b=0
-* common level of both peak nodes, about 0.13 V
+* common level of both peak nodes, about 0.15 V
 xcommon bias_common gnd gnd rppd w=0.5u l=42u b=0
 xbias_bypass bias_high gnd cap_cmim w=10u l=10u
 xlow_bypass bias_low gnd cap_cmim w=10u l=10u
