@@ -17,7 +17,7 @@ bias dac, replica and band switch into the bases of both cores
 vvdd vcc 0 {vsupply}
 vbias_supply vcc bias_vcc 0
 .include iref_source.inc
-xref iref vfix vdet vcc 0 ref_bias
+xref iref vfix vdet isink vcc 0 ref_bias
 
 * code, en and sel through kit buffers
 vcode4 code4_source 0 pwl(0 {vsupply*bit(code, 4)} {t_step} {vsupply*bit(code, 4)} {t_step+0.2n} {vsupply*bit(code_next, 4)})
@@ -76,7 +76,7 @@ rtune tune_source vtune 500
 ctune vtune 0 10p
 
 * followers and divider load
-xbuffer col_low col_high en_low en_high out vcc 0 ef_buffer
+xbuffer col_low col_high en_low en_high isink out vcc 0 ef_buffer
 xload out 0 cap_cmim w=8.16u l=8.16u
 
 .control
