@@ -1,9 +1,9 @@
-samtrimvco cores at fixed codes: current, amplitude, peak vce and frequency over code and vtune
+samtrimvco cores at fixed codes: frequency, amplitude, peak vce, varactor swing and current over code and vtune
 
 .include ../cells/samtrimvco.spice
 
-.param point=12110 core_high=0
-* point packs the code and vtune in hundredths of a volt: 12110 is code 12 at 1.1 V
+.param point=3010 core_high=0
+* point packs the code and vtune in hundredths of a volt: 3010 is code 3 at 0.1 V
 .param code={floor(point/1000)} vtune_set={(point-1000*floor(point/1000))/100}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
@@ -18,6 +18,7 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 vclk clk_src 0 0
 rclk clk_src clk 50
 
+* vtune is set in the operating point, so the tuning port starts settled
 vvt vtune_src 0 {vtune_set}
 rvt vtune_src vtune 500
 cvt vtune 0 10p
@@ -39,50 +40,85 @@ xhold2 code2 hold2 vdd 0 sg13g2_buf_2
 xhold3 code3 hold3 vdd 0 sg13g2_buf_2
 xhold4 code4 hold4 vdd 0 sg13g2_buf_2
 
-.save v(out) v(xdut.col_low) v(xdut.xlow.e) v(xdut.col_high) v(xdut.xhigh.e) i(vvdd)
-+ v(xdut.xlow.well) v(xdut.xlow.gate) v(xdut.xhigh.well) v(xdut.xhigh.gate)
+.save v(out) i(vvdd)
++ v(xdut.col_low) v(xdut.xlow.e) v(xdut.xlow.gate) v(xdut.xlow.sd) v(xdut.choke_emit_low) v(xdut.base_low)
++ v(xdut.col_high) v(xdut.xhigh.e) v(xdut.xhigh.gate) v(xdut.xhigh.sd) v(xdut.choke_emit_high) v(xdut.base_high)
 
 .control
+set num_threads=1
+* emitter choke resistance, 2 pi 2.8 GHz 1.5 nH / 10
+let rchoke = 2.6389
+
+* codes about the trim at the weak end, then a held code over vtune and one code above it at the strong end.
+* the base settles in about 20 ns and the start-up near the trim takes up to about 60 ns, so the window
+* is 80 to 95 ns. the source and drain node recovers from the base step over about 1 us, which moves
+* the mid-vtune frequency by a few MHz and leaves the ends alone.
 foreach side 0 1
   alterparam core_high = $side
-  foreach point 4110 8110 12110 16110 24110 31110 12060 12010
+  set name = low
+  if $side = 1
+    set name = high
+  end
+  foreach point 2010 3010 4010 3060 3110 4110
     alterparam point = $point
     reset
-    tran 8p 90n
+    tran 6p 95n
     let t_first = 0
     let t_last = 0
-    meas tran out_mid avg v(out) from=75n to=90n
-    meas tran t_first when v(out)=out_mid rise=2 td=75n
-    meas tran t_last when v(out)=out_mid rise=22 td=75n
-    meas tran out_pp pp v(out) from=75n to=90n
-    meas tran idd avg i(vvdd) from=75n to=90n
-    if $side eq 0
+    if $side = 0
+      let col = v(xdut.col_low)
       let vce = v(xdut.col_low) - v(xdut.xlow.e)
-      let vvar = v(xdut.xlow.well) - v(xdut.xlow.gate)
-      meas tran col_pp pp v(xdut.col_low) from=75n to=90n
+      let vvar = v(xdut.xlow.gate) - v(xdut.xlow.sd)
+      let choke = v(xdut.choke_emit_low)
+      let base = v(xdut.base_low)
     else
+      let col = v(xdut.col_high)
       let vce = v(xdut.col_high) - v(xdut.xhigh.e)
-      let vvar = v(xdut.xhigh.well) - v(xdut.xhigh.gate)
-      meas tran col_pp pp v(xdut.col_high) from=75n to=90n
+      let vvar = v(xdut.xhigh.gate) - v(xdut.xhigh.sd)
+      let choke = v(xdut.choke_emit_high)
+      let base = v(xdut.base_high)
     end
-    meas tran vce_max max vce from=75n to=90n
-    meas tran var_max max vvar from=75n to=90n
-    meas tran var_min min vvar from=75n to=90n
+    meas tran col_mid avg col from=80n to=95n
+    meas tran t_first when col=col_mid rise=2 td=80n
+    meas tran t_last when col=col_mid rise=32 td=80n
+    meas tran out_pp pp v(out) from=80n to=95n
+    meas tran col_pp pp col from=80n to=95n
+    meas tran vce_max max vce from=80n to=95n
+    meas tran var_pp pp vvar from=80n to=95n
+    meas tran var_max max vvar from=80n to=95n
+    meas tran var_min min vvar from=80n to=95n
+    meas tran choke_avg avg choke from=80n to=95n
+    meas tran base_avg avg base from=80n to=95n
+    meas tran idd avg i(vvdd) from=80n to=95n
     let mhz = 0
     if t_last > t_first
-      let mhz = 20/(t_last - t_first)/1e6
+      let mhz = 30/(t_last - t_first)/1e6
     end
     let mvpp = 1000*out_pp
     let col_mvpp = 1000*col_pp
-    let ma = -1000*idd
+    let var_vpp = var_pp
     let var_peak = max(abs(var_max), abs(var_min))
-    echo core{$side}_{$point}_mhz = $&mhz
-    echo core{$side}_{$point}_out_mvpp = $&mvpp
-    echo core{$side}_{$point}_col_mvpp = $&col_mvpp
-    echo core{$side}_{$point}_vce_v = $&vce_max
-    echo core{$side}_{$point}_var_v = $&var_peak
-    echo core{$side}_{$point}_idd_ma = $&ma
+    let core_ma = 1000*choke_avg/rchoke
+    let ma = -1000*idd
+    echo {$name}_{$point}_mhz = $&mhz
+    echo {$name}_{$point}_out_mvpp = $&mvpp
+    echo {$name}_{$point}_col_mvpp = $&col_mvpp
+    echo {$name}_{$point}_vce_v = $&vce_max
+    echo {$name}_{$point}_var_vpp = $&var_vpp
+    echo {$name}_{$point}_var_peak_v = $&var_peak
+    echo {$name}_{$point}_core_ma = $&core_ma
+    echo {$name}_{$point}_base_v = $&base_avg
+    echo {$name}_{$point}_idd_ma = $&ma
+    set amp_{$point} = "$&mvpp"
   end
+  * amplitude at the held code must not rise toward the weak end
+  let rising = 0
+  if $amp_3010 <= $amp_3060
+    if $amp_3060 <= $amp_3110
+      let rising = 1
+    end
+  end
+  echo {$name}_monotonic = $&rising
 end
 .endc
 .end

@@ -3,19 +3,21 @@
 * coils, series rl with q = 10 at 2.8 GHz
 * the kit has no inductor model, so these stay ideal and sit outside every drawn cell
 .param qcoil=10 fcoil=2.8e9
-.param ltank=4n lchoke=12n
-ltank_low col_low tank_low {ltank}
-rtank_low tank_low coil_low {2*3.14159265*fcoil*ltank/qcoil}
-ltank_high col_high tank_high {ltank}
-rtank_high tank_high coil_high {2*3.14159265*fcoil*ltank/qcoil}
+.param ltank_low=5.2n ltank_high=3.95n lchoke=12n lemit=1.5n
+ltank_low col_low tank_low {ltank_low}
+rtank_low tank_low coil_low {2*3.14159265*fcoil*ltank_low/qcoil}
+ltank_high col_high tank_high {ltank_high}
+rtank_high tank_high coil_high {2*3.14159265*fcoil*ltank_high/qcoil}
 lcol_low vcc choke_col_low {lchoke}
 rcol_low choke_col_low col_low {2*3.14159265*fcoil*lchoke/qcoil}
 lcol_high vcc choke_col_high {lchoke}
 rcol_high choke_col_high col_high {2*3.14159265*fcoil*lchoke/qcoil}
-lemit_low emit_low choke_emit_low {lchoke}
-remit_low choke_emit_low gnd {2*3.14159265*fcoil*lchoke/qcoil}
-lemit_high emit_high choke_emit_high {lchoke}
-remit_high choke_emit_high gnd {2*3.14159265*fcoil*lchoke/qcoil}
+* the emitter choke stays small, so that the emitter node turns inductive below about 1.2 GHz
+* and the collector choke cannot oscillate with the divider
+lemit_low emit_low choke_emit_low {lemit}
+remit_low choke_emit_low gnd {2*3.14159265*fcoil*lemit/qcoil}
+lemit_high emit_high choke_emit_high {lemit}
+remit_high choke_emit_high gnd {2*3.14159265*fcoil*lemit/qcoil}
 
 * bias
 xref iref vfix vdet vcc gnd ref_bias

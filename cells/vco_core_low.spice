@@ -1,41 +1,75 @@
 .subckt vco_core_low col coil emit base vtune vfix gnd
 
+* junctions for even ng, with wf = w/ng: as = wf*(0.68u + (ng/2-1)*0.38u), ad = ng*wf*0.19u,
+* ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
+
 * core device
-* ten emitters keep the trimmed 2.5 mA near 0.25 mA an emitter, well under ikf
-xq col base e gnd npn13G2 Nx=10
+* 40 emitters, near 0.1 mA an emitter at the trimmed code
+xq1 col base e gnd npn13G2 Nx=10
+xq2 col base e gnd npn13G2 Nx=10
+xq3 col base e gnd npn13G2 Nx=10
+xq4 col base e gnd npn13G2 Nx=10
 
-* feedback divider, c1/(c1+c2) = 0.4
-* a low tap keeps the emitter swing under the emitter-return drop, so the code sets the current
-xc1 col e cap_cmim w=51.6u l=51.6u
-xc2 e gnd cap_cmim w=63.2u l=63.2u
+* feedback divider, c1/(c1+c2) = 0.30
+* 2.6 pF and 6.07 pF set the collector load for about 480 mVpp at out near 4 to 5 mA
+xc1 col e cap_cmim w=41.6u l=41.6u
+xc2 e gnd cap_cmim w=63.6u l=63.6u
 
-* dc return of the emitter, in series with the off-chip choke
-* about 93 ohm plus the 21 ohm choke keeps i*r above the emitter swing at the trim point
-xre e emit gnd rppd w=2u l=0.45u b=0
+* emitter return
+* about 21 ohm, with the 2.6 ohm choke about 0.1 V at 4 mA
+xre e emit gnd rppd w=20u l=1.4u b=0
 
-* tuning branch: coil, blocking cap, varactor, blocking cap, base
-* 36 pF keeps the coil-side block out of the tuning ratio
-xcb1 coil well cap_cmim w=154.9u l=154.9u
-* inversion-mode pmos with well, source and drain tied, gate toward the base
-* 840 um of gate sets cmax near 5 pF against the 2.4 pF divider
-xvar well gate well well sg13_lv_pmos w=840u l=0.5u ng=70 as=163p ad=160p ps=891u pd=867u
-* 18 pF base-side block, sized with the 6 pF bypass for the start-up charge
-xcb2 gate base cap_cmim w=110u l=110u
+* tuning branch
+xcb1 coil gate cap_cmim w=103.2u l=103.2u
+* rf cells of 4 fingers of 10 um, one instance each as drawn: 26 to 28 of them keep
+* the simulation short, at a q near 20 at the trim point
+xvar1 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar2 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar3 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar4 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar5 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar6 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar7 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar8 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar9 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar10 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar11 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar12 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar13 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar14 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar15 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar16 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar17 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar18 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar19 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar20 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar21 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar22 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar23 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar24 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar25 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar26 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar27 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xvar28 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* about 9 ohm in the channel's return, which carries the tank current only in inversion.
+* it lowers the tank q at the strong end, which keeps the core current from running away there.
+xlevel sd hold gnd rppd w=40u l=1.2u b=0
+* the hold takes most of the base step at each enable
+xcb2 hold base cap_cmim w=36.5u l=36.5u
+xhold hold gnd cap_cmim w=121.1u l=121.1u
 
 * varactor bias
-* well sits at vfix through 10 kohm, the coil side has no dc step
-xrw well vfix gnd rppd w=0.5u l=20u b=0
-* gate follows vtune through 780 ohm, which clears the base step in about 12 ns
-xrg gate vtune gnd rppd w=1u l=3u b=0
+xrfix sd vfix gnd rppd w=0.5u l=40u b=0
+* 5 kohm adds under a tenth of the coil's loss at the trim point
+xrg gate vtune gnd rppd w=1u l=19.7u b=0
 
 * base bypass
-* 6 pF, charged from the replica at each enable
-xcb base gnd cap_cmim w=64u l=64u
+xcb base gnd cap_cmim w=51.6u l=51.6u
 
-* nwell to substrate of the varactor, estimate
-cwell well gnd 80f
 * wire estimate
-cw_col col gnd 10f
-cw_e e gnd 5f
-cw_base base gnd 5f
+cw_col col gnd 20f
+cw_e e gnd 10f
+cw_gate gate gnd 15f
+cw_sd sd gnd 15f
+cw_base base gnd 10f
 .ends vco_core_low
