@@ -2,8 +2,8 @@ samtrimvco cores at fixed codes: frequency, amplitude, peak vce, varactor swing 
 
 .include ../cells/samtrimvco.spice
 
-.param point=3010 core_high=0
-* point packs the code and vtune in hundredths of a volt: 3010 is code 3 at 0.1 V
+.param point=6010 core_high=0
+* point packs the code and vtune in hundredths of a volt: 6010 is code 6 at 0.1 V
 .param code={floor(point/1000)} vtune_set={(point-1000*floor(point/1000))/100}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
@@ -49,9 +49,9 @@ set num_threads=1
 * emitter choke resistance, 2 pi 2.8 GHz 1.5 nH / 10
 let rchoke = 2.6389
 
-* codes about the trim at the weak end, then a held code over vtune and one code above it at the strong end.
-* the base settles in about 20 ns and the start-up near the trim takes up to about 60 ns, so the window
-* is 80 to 95 ns. the source and drain node recovers from the base step over about 1 us, which moves
+* a code below the held one at the weak end, the held code over vtune and one code above it at the
+* strong end. the base settles in about 20 ns and the start-up near the trim takes up to about 50 ns,
+* so the window is 70 to 85 ns. the source and drain node recovers from the base step over about 1 us, which moves
 * the mid-vtune frequency by a few MHz and leaves the ends alone.
 foreach side 0 1
   alterparam core_high = $side
@@ -59,10 +59,10 @@ foreach side 0 1
   if $side = 1
     set name = high
   end
-  foreach point 2010 3010 4010 3060 3110 4110
+  foreach point 5010 6010 6060 6110 7110
     alterparam point = $point
     reset
-    tran 6p 95n
+    tran 8p 85n
     let t_first = 0
     let t_last = 0
     if $side = 0
@@ -71,33 +71,39 @@ foreach side 0 1
       let vvar = v(xdut.xlow.gate) - v(xdut.xlow.sd)
       let choke = v(xdut.choke_emit_low)
       let base = v(xdut.base_low)
+      let gate = v(xdut.xlow.gate)
     else
       let col = v(xdut.col_high)
       let vce = v(xdut.col_high) - v(xdut.xhigh.e)
       let vvar = v(xdut.xhigh.gate) - v(xdut.xhigh.sd)
       let choke = v(xdut.choke_emit_high)
       let base = v(xdut.base_high)
+      let gate = v(xdut.xhigh.gate)
     end
-    meas tran col_mid avg col from=80n to=95n
-    meas tran t_first when col=col_mid rise=2 td=80n
-    meas tran t_last when col=col_mid rise=32 td=80n
-    meas tran out_pp pp v(out) from=80n to=95n
-    meas tran col_pp pp col from=80n to=95n
-    meas tran vce_max max vce from=80n to=95n
-    meas tran var_pp pp vvar from=80n to=95n
-    meas tran var_max max vvar from=80n to=95n
-    meas tran var_min min vvar from=80n to=95n
-    meas tran choke_avg avg choke from=80n to=95n
-    meas tran base_avg avg base from=80n to=95n
-    meas tran idd avg i(vvdd) from=80n to=95n
+    meas tran col_mid avg col from=70n to=85n
+    meas tran t_first when col=col_mid rise=2 td=70n
+    meas tran t_last when col=col_mid rise=27 td=70n
+    meas tran out_pp pp v(out) from=70n to=85n
+    meas tran col_pp pp col from=70n to=85n
+    meas tran vce_max max vce from=70n to=85n
+    meas tran var_pp pp vvar from=70n to=85n
+    meas tran var_max max vvar from=70n to=85n
+    meas tran var_min min vvar from=70n to=85n
+    meas tran gate_max max gate from=70n to=85n
+    meas tran gate_min min gate from=70n to=85n
+    meas tran choke_avg avg choke from=70n to=85n
+    meas tran base_avg avg base from=70n to=85n
+    meas tran idd avg i(vvdd) from=70n to=85n
     let mhz = 0
     if t_last > t_first
-      let mhz = 30/(t_last - t_first)/1e6
+      let mhz = 25/(t_last - t_first)/1e6
     end
     let mvpp = 1000*out_pp
     let col_mvpp = 1000*col_pp
     let var_vpp = var_pp
     let var_peak = max(abs(var_max), abs(var_min))
+    * the bulk is the grounded substrate, so the gate node itself is the gate to bulk voltage
+    let gate_peak = max(abs(gate_max), abs(gate_min))
     let core_ma = 1000*choke_avg/rchoke
     let ma = -1000*idd
     echo {$name}_{$point}_mhz = $&mhz
@@ -106,6 +112,7 @@ foreach side 0 1
     echo {$name}_{$point}_vce_v = $&vce_max
     echo {$name}_{$point}_var_vpp = $&var_vpp
     echo {$name}_{$point}_var_peak_v = $&var_peak
+    echo {$name}_{$point}_gate_peak_v = $&gate_peak
     echo {$name}_{$point}_core_ma = $&core_ma
     echo {$name}_{$point}_base_v = $&base_avg
     echo {$name}_{$point}_idd_ma = $&ma
@@ -113,8 +120,8 @@ foreach side 0 1
   end
   * amplitude at the held code must not rise toward the weak end
   let rising = 0
-  if $amp_3010 <= $amp_3060
-    if $amp_3060 <= $amp_3110
+  if $amp_6010 <= $amp_6060
+    if $amp_6060 <= $amp_6110
       let rising = 1
     end
   end

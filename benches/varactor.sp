@@ -1,6 +1,6 @@
 samtrimvco varactor networks: capacitance and q against vtune, rf and default models, driven capacitance and tuning port
 
-.param f0=2.8e9 vtpoint=10 vt={vtpoint/100} adrive=0.36
+.param f0=2.8e9 vtpoint=10 vt={vtpoint/100} adrive=0.5
 
 * vfix from ref_bias, loaded by both cores' networks
 vvdd vdd 0 {vdd}
@@ -23,9 +23,11 @@ xhigh col coil_high emit_high 0 vtune vfix 0 vco_core_high
 remit_low emit_low 0 20
 remit_high emit_high 0 20
 
-* a copy of the gate resistor, for its value at the corner
-vrcopy rcopy 0 1
-xrcopy rcopy 0 0 rppd w=1u l=19.7u b=0
+* copies of the gate resistors, for their values at the corner
+vrcopy_low rcopy_low 0 1
+xrcopy_low rcopy_low 0 0 rppd w=1u l=12.9u b=0
+vrcopy_high rcopy_high 0 1
+xrcopy_high rcopy_high 0 0 rppd w=1u l=19.7u b=0
 
 * one rf cell in each model, gate at vtune and source and drain held at vfix as in the cores
 vgate_rf gate_rf 0 dc {vt} ac 1
@@ -40,9 +42,9 @@ xfix_default sd_default vfix 0 rppd w=0.5u l=40u b=0
 .control
 set num_threads=1
 let omega = 2*pi*2.8e9
-let cells_low = 28
+let cells_low = 24
 let cells_high = 26
-let coil_low_ohm = 2*pi*2.8e9*5.2e-9/10
+let coil_low_ohm = 2*pi*2.8e9*5.1e-9/10
 let coil_high_ohm = 2*pi*2.8e9*3.95e-9/10
 
 * small signal at 2.8 GHz
@@ -50,8 +52,10 @@ foreach point 10 30 50 60 70 90 110
   alterparam vtpoint = $point
   reset
   op
-  let rg_now = -1/i(vrcopy)
-  set rg = "$&rg_now"
+  let rg_low = -1/i(vrcopy_low)
+  let rg_high = -1/i(vrcopy_high)
+  set rgl = "$&rg_low"
+  set rgh = "$&rg_high"
   ac lin 1 2.8e9 2.8e9
   let y_rf = -i(vgate_rf)
   let y_default = -i(vgate_default)
@@ -71,8 +75,8 @@ foreach point 10 30 50 60 70 90 110
   let branch_low_q = real(-imag(z_low)/real(z_low))
   let branch_high_pf = real(-1e12/(omega*imag(z_high)))
   let branch_high_q = real(-imag(z_high)/real(z_high))
-  let gate_loss_low = real(mag(v(xlow.gate) - v(vtune))^2/($rg*mag(i_low)^2))/coil_low_ohm
-  let gate_loss_high = real(mag(v(xhigh.gate) - v(vtune))^2/($rg*mag(i_high)^2))/coil_high_ohm
+  let gate_loss_low = real(mag(v(xlow.gate) - v(vtune))^2/($rgl*mag(i_low)^2))/coil_low_ohm
+  let gate_loss_high = real(mag(v(xhigh.gate) - v(vtune))^2/($rgh*mag(i_high)^2))/coil_high_ohm
   echo var_low_rf_pf_vt$point = $&var_low_rf_pf
   echo var_high_rf_pf_vt$point = $&var_high_rf_pf
   echo var_rf_q_vt$point = $&var_rf_q
@@ -117,7 +121,7 @@ end
 * the current is the branch current, of which the gate resistor takes about 1 %.
 alterparam vtpoint = 10
 foreach side low high
-  foreach drive 0.01 0.36
+  foreach drive 0.01 0.5
     alterparam adrive = $drive
     reset
     tran 2p 12.5n 5n 2p

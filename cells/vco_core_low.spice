@@ -11,18 +11,19 @@ xq3 col base e gnd npn13G2 Nx=10
 xq4 col base e gnd npn13G2 Nx=10
 
 * feedback divider, c1/(c1+c2) = 0.30
-* 2.6 pF and 6.07 pF set the collector load for about 480 mVpp at out near 4 to 5 mA
-xc1 col e cap_cmim w=41.6u l=41.6u
-xc2 e gnd cap_cmim w=63.6u l=63.6u
+* a small divider keeps the collector load high enough for about 480 mVpp at out near 4.5 mA
+xc1 col e cap_cmim w=40.8u l=40.8u
+xc2 e gnd cap_cmim w=62.3u l=62.3u
 
 * emitter return
-* about 21 ohm, with the 2.6 ohm choke about 0.1 V at 4 mA
-xre e emit gnd rppd w=20u l=1.4u b=0
+* about 30 ohm, with the 2.6 ohm choke 0.13 to 0.15 V at the trim. less lets the current run away
+* at the strong vtune end, where the tank's q is about 1.4 times that at the trim point
+xre e emit gnd rppd w=20u l=2.1u b=0
 
 * tuning branch
-xcb1 coil gate cap_cmim w=103.2u l=103.2u
-* rf cells of 4 fingers of 10 um, one instance each as drawn: 26 to 28 of them keep
-* the simulation short, at a q near 20 at the trim point
+xcb1 coil gate cap_cmim w=126.4u l=126.4u
+* rf cells of 4 fingers of 10 um, one instance each as drawn. cells this large keep the
+* instance count and the simulation time down, at a q near 17 at the trim point
 xvar1 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xvar2 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xvar3 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -47,21 +48,18 @@ xvar21 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p p
 xvar22 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xvar23 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xvar24 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar25 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar26 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar27 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar28 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* about 9 ohm in the channel's return, which carries the tank current only in inversion.
-* it lowers the tank q at the strong end, which keeps the core current from running away there.
-xlevel sd hold gnd rppd w=40u l=1.2u b=0
+* about 12 ohm in the return of the source and drain, which carry most of the current in inversion.
+* it lowers the tank q at the strong end more than at the trim point, which flattens the amplitude
+* over vtune and keeps the core current from running away at the strong end
+xlevel sd hold gnd rppd w=40u l=1.6u b=0
 * the hold takes most of the base step at each enable
 xcb2 hold base cap_cmim w=36.5u l=36.5u
 xhold hold gnd cap_cmim w=121.1u l=121.1u
 
 * varactor bias
 xrfix sd vfix gnd rppd w=0.5u l=40u b=0
-* 5 kohm adds under a tenth of the coil's loss at the trim point
-xrg gate vtune gnd rppd w=1u l=19.7u b=0
+* 3.3 kohm adds under a tenth of the coil's loss at the trim point
+xrg gate vtune gnd rppd w=1u l=12.9u b=0
 
 * base bypass
 xcb base gnd cap_cmim w=51.6u l=51.6u
