@@ -6,7 +6,7 @@ samtrimvco varactor networks: capacitance and q against vtune, rf and default mo
 vvdd vdd 0 {vdd}
 isource 0 iref dc 20u
 .include iref_diode.inc
-xbias iref vfix vdet vdd 0 ref_bias
+xbias iref vfix vdet isink vdd 0 ref_bias
 
 * both cores with their devices off, so that only the tuning branches carry signal
 * the coil ports sit at vcc as in the macro and are driven through 50 ohm
