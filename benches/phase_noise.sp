@@ -1,4 +1,4 @@
-samtrimvco phase noise at 1 MHz, leeson estimate for each core at code 12 and vtune 0.6 V
+samtrimvco phase noise at 1 MHz, leeson estimate for each core at code 16 and vtune 0.6 V, tuning port noise added
 
 .include ../cells/samtrimvco.spice
 
@@ -6,7 +6,7 @@ samtrimvco phase noise at 1 MHz, leeson estimate for each core at code 12 and vt
 .option sparse
 
 .param core_high=0 enable=1
-.param code=12 vtune_set=0.6
+.param code=16 vtune_set=0.6
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
 
@@ -88,9 +88,10 @@ foreach side 0 1
   * the varactor counts as excess noise, since the kit's quasi-static model gives its channel noise without the matching loss
   noise v(xdut.col_$core) iprobe_$core lin 1 $f0 $f0 1
   let resistors = onoise_r.xdut.rtank_$core^2 + onoise_r.xdut.rcol_$core^2 + onoise_r.xdut.remit_$core^2
-  let resistors = resistors + onoise_n.xdut.x{$core}.xre.nr1^2 + onoise_n.xdut.x{$core}.xrw.nr1^2 + onoise_n.xdut.x{$core}.xrg.nr1^2
+  let resistors = resistors + onoise_n.xdut.x{$core}.xre.nr1^2 + onoise_n.xdut.x{$core}.xrfix.nr1^2 + onoise_n.xdut.x{$core}.xrg.nr1^2
+  let resistors = resistors + onoise_n.xdut.x{$core}.xlevel.nr1^2
   let resistors = resistors + onoise_r.xdut.x{$core}.xc1.r1^2 + onoise_r.xdut.x{$core}.xc2.r1^2 + onoise_r.xdut.x{$core}.xcb.r1^2
-  let resistors = resistors + onoise_r.xdut.x{$core}.xcb1.r1^2 + onoise_r.xdut.x{$core}.xcb2.r1^2
+  let resistors = resistors + onoise_r.xdut.x{$core}.xcb1.r1^2 + onoise_r.xdut.x{$core}.xcb2.r1^2 + onoise_r.xdut.x{$core}.xhold.r1^2
   let noise_factor = onoise_spectrum^2/resistors
   set noise_factor = $&noise_factor
 
@@ -114,13 +115,10 @@ foreach side 0 1
   * leeson
   let psig = $amplitude^2/(2*r_tank)
   let pn = 10*log10(2*$noise_factor*boltz*$temperature/psig*(1 + ($f0/(2*q_loaded*1e6))^2))
-  set pn_$core = $&pn
-
   let f0_mhz = $f0/1e6
   let f_tank_mhz = f_tank/1e6
   let amplitude_mv = 1000*$amplitude
   let psig_uw = 1e6*psig
-  * figures
   echo f0_{$core}_mhz = $&f0_mhz
   echo f_tank_{$core}_mhz = $&f_tank_mhz
   echo q_loaded_{$core} = $&q_loaded
@@ -129,6 +127,41 @@ foreach side 0 1
   echo psig_{$core}_uw = $&psig_uw
   echo noise_factor_{$core} = $noise_factor
   echo pn_leeson_{$core}_dbc_hz = $&pn
+  set pn_leeson = $&pn
+  set f_range = ( $&f_start $&f_stop )
+
+  * tuning slope, from the idle tank's resonance 50 mV either side
+  alterparam vtune_set = 0.55
+  reset
+  ac lin 801 $f_range
+  let phase = cph(v(xdut.col_$core))
+  meas ac f_side when phase=0 fall=1
+  set f_minus = $&f_side
+  alterparam vtune_set = 0.65
+  reset
+  ac lin 801 $f_range
+  let phase = cph(v(xdut.col_$core))
+  meas ac f_side when phase=0 fall=1
+  set f_plus = $&f_side
+  alterparam vtune_set = 0.6
+  let kvco = ($f_plus - $f_minus)/0.1
+  set kvco = $&kvco
+
+  * tuning port noise at 1 MHz across the varactor, less the bench's own vtune source resistor
+  * it reaches the phase through the tuning slope as narrowband fm
+  alterparam enable = 1
+  reset
+  noise v(xdut.x{$core}.gate,xdut.x{$core}.sd) vvt lin 1 1e6 1e6 1
+  let port = onoise_spectrum^2 - onoise_rvt^2
+  let pn_port = 10*log10($kvco^2*port/(2*1e12))
+  let pn_total = 10*log10(10^($pn_leeson/10) + 10^(pn_port/10))
+  let kvco_mhz_v = $kvco/1e6
+  let port_nv = 1e9*sqrt(port)
+  echo kvco_{$core}_mhz_per_v = $&kvco_mhz_v
+  echo tune_noise_{$core}_nv_rthz = $&port_nv
+  echo pn_tune_{$core}_dbc_hz = $&pn_port
+  echo pn_total_{$core}_dbc_hz = $&pn_total
+  set pn_$core = $&pn_total
 end
 
 * worse core
@@ -137,7 +170,7 @@ if $pn_low > $pn_high
 else
   set pn_worst = $pn_high
 end
-echo phase noise is a leeson estimate from the idle tank q and the .noise factor at the dc point and the transient swing
+echo phase noise is a leeson estimate from the idle tank q and the .noise factor at the dc point and the transient swing, with the tuning port's resistor noise added through the tuning slope
 echo pn_1mhz_dbc_hz = $pn_worst
 .endc
 .end

@@ -90,3 +90,75 @@ Pushing bench schedule
    47 MHz before the supply step and by 100 MHz after it while the base and the varactor bias
    settle, so the figure measures the settling as much as the supply. The run needs several
    hundred nanoseconds a core, and the row is open.
+
+Changed plan
+------------
+
+The notes below were met while the changed plan was built: the NMOS varactor, the bias path
+without the DAC enable, the new vfix source and follower sink, and the benches that follow them.
+Each was seen in schematic runs of block benches or trial decks.
+
+Plain PMOS replica mirror against the supply
+   With plain PMOS devices of 0.5 to 2 um length the replica current moved 2.5 to 5% over 1.08
+   to 1.32 V, worst at slow_cold where the output sits 0.15 V from the rail. Each mirror device
+   is now a self-cascode pair (a short device at the supply under a long one on the same gate),
+   which brings the core current's change over the supply to 1.2 to 1.6% (dac bench with a
+   stand-in of the 40-emitter core).
+
+DAC unit output resistance
+   A 2/2 um unit under a series switch whose gate follows vcc moved idac by 5.7% over the
+   supply range. A 32/1 um shield on the same gate as each unit brought it to 0.4 to 0.5%.
+
+Bit switch above the shields
+   With the series switch above the shields, the idle branches' drains fell to ground and a code
+   step from 15 to 16 kicked the iref node by 224 mV. The switch now sits between each unit and
+   its shield, and the kick is about 20 mV. Filtering the shield gates from iref removed the
+   kick but let the shield gate drift after it, so that was not kept.
+
+Bias settles slower than a trial
+   After a code step the core current settles to 1% in 80 to 107 ns over the corners (dac bench,
+   code 15 to 16), against a trial of 80 ns at WAIT_CYCLES 6. About 9800 um2 of PMOS gate in the
+   replica mirror is driven from the DAC's 68 uA. At the comparator's decision the current is
+   within a few percent, which moves the amplitude by less than the threshold's own spread.
+
+Wide follower sink loads out
+   A 260 um NMOS sink under the follower added about 160 fF at out and cut the gain at tt to
+   0.66. A 50 um sink gives 0.83.
+
+Second follower device
+   Two Nx=10 devices in each follower raised out at slow_cold by only 11 mV and lost base
+   coupling, so each follower keeps one device.
+
+Leakage figure measured a running core
+   With the real band_switch, selecting the high follower also turns on the high core, so the
+   first leakage figure (426 mVpp) was that core's oscillation. Leakage is now read with en low,
+   15 to 22 mVpp over the corners and crossings.
+
+Sine on out understates the trip
+   The detector trips at 504 mVpp for a sine on out at tt, at 518 mVpp for a sine through the
+   follower, and at 426 to 454 mVpp with a running core, because a positive-peak detector sees
+   the waveform's asymmetry. The detector bench now drives the follower's collector and also
+   runs a core at fixed codes.
+
+Comparator offset under mismatch
+   Over ten mismatch samples at tt the follower-driven trip spreads from 431 to 542 mVpp
+   against 496 nominal, while the detector alone spans 466 to 494. The comparator adds about
+   25 mVpp of sigma at out. A comparator with a 16 um2 input pair, larger latch devices and
+   0.4 pF taps gave 453 to 561 mVpp and was not kept. The window is open.
+
+Follower gain at low supply
+   With the follower base at vcc and about 180 fF on out at 2.8 GHz, the gain at 480 mVpp is
+   0.71 at slow_cold and 0.72 to 0.79 at the 1.08 V crossings. The bottom of the swing clips
+   near 0.02 V and the top is held by Vbe at the peak current. A wider sink, 1.0 to 1.6 mA of
+   sink current and 20 emitters a follower each left slow_cold at or under 0.71. The row is
+   open.
+
+Control-block values in ngspice
+   signoff does not substitute {vdd} inside .control, vectors made with let are lost when a
+   later transient opens a new plot, and a < inside let is read as a redirection. Benches keep
+   values in set variables and use lt.
+
+Macro time step at high codes
+   In the macro at tt, the time step shrinks about six times once the search tries codes near
+   the top of the range, where the core's swing clips. A run of the whole schedule then takes
+   several times the CPU time of its first 300 ns.

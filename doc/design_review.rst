@@ -106,8 +106,8 @@ Second reading of the plan
        search or a load clears the done and pass of its own core.
      - logic testbench, fail then pass and pass then fail, in both core orders.
 
-Review of the changed plan
---------------------------
+Review of the plan as first built
+---------------------------------
 
 The plan as built (4 nH coil, C1/(C1+C2) of 0.4, PMOS varactor, vfix from a PMOS mirror, replica
 at half the core current, amplitude at five vtune points) was reviewed again in the same way,
@@ -182,3 +182,157 @@ the row is on the pending list.
      - amp_min_mvpp takes the lowest of the five vtune points.
      - macro at tt: the lowest point is near vtune 0.7 V, where the tuning curve peaks, and
        the high core gives 389 mVpp there. The amplitude row is open.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a netlist and run block by block at tt, with single devices at the
+three corners and short benches at crossings. The plan was changed for each fault below, and no
+requirement was eased. The figures in the last column are from the schematic, from the block
+bench and corner named, or from the macro run named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - high
+     - The PMOS varactor with source, drain and well at vfix reaches its smallest capacitance at
+       a gate voltage of 0.60 to 0.84 V and rises again toward 1.1 V, so the tuning curve turns
+       over near vtune 0.7 V and the weakest swing sits mid-band.
+     - An inversion-mode sg13_lv_nmos with its bulk on the grounded substrate, source and drain
+       at vfix (0.2 V) on the base side, gate at vtune on the coil side. It cannot accumulate
+       for vtune 0.1 to 1.1 V, so the frequency falls monotonically with vtune and the trim runs
+       at vtune 0.1 V.
+     - varactor bench at the three corners, C against vtune in both model variants; core bench
+       over vtune; macro band edges (see README).
+   * - D2
+     - high
+     - At 0.25 mA an emitter with 0.26 V of emitter return the base needs 1.14 V at slow_cold,
+       and the replica mirror already loses control of the code at tt (ratio 4.1 at code 1,
+       2.1 at code 31).
+     - 40 emitters near 0.1 mA each, a self-cascode PMOS replica mirror (1 to 6) with at least
+       0.10 V at code 31 at slow_cold, and a core current within 2% over the supply range at a
+       held code.
+     - dac bench with a stand-in of the 40-emitter core: headroom at code 31 0.287, 0.102 and
+       0.491 V at tt, slow_cold and fast_hot, core current change at code 15 over 1.08 to
+       1.32 V 1.30, 1.61 and 1.19%, smallest code step 267, 236 and 263 uA. The cores as built
+       carry about 30 ohm of emitter return, more than the 12 ohm that the replica copies, which
+       is open (see the pending list).
+   * - D3
+     - high
+     - The coil-side block coupled the coil node at vcc onto the varactor well, which returned to
+       vfix through 10 kohm while vfix rested on 92 kohm, so the varactor bias followed about
+       0.9 of a supply move above 25 kHz.
+     - No varactor terminal shares a DC node with vcc. The source and drain node sits at a
+       ground-referenced vfix from a 200 uA PMOS mirror into 1 kohm with 40 pF of bypass, and
+       is held by capacitance to ground in each core.
+     - ref_bias bench loaded by both cores: vfix 0.200, 0.216 and 0.183 V and slope 0.008,
+       0.012 and 0.008 V/V at tt, slow_cold and fast_hot; pushing bench.
+   * - D4
+     - high
+     - The detector threshold moved by more than 100 mVpp between -40 and 105 C, so the trim
+       could hold an amplitude under 400 mVpp at cold.
+     - The idle replica's base sits a fraction of a Vbe above the signal base and the signal
+       device runs at 2.2 times the replica's current, so the offset tracks the peak
+       detector's VT-dependent loss like a scaled bandgap, from resistor ratios alone.
+     - detector bench, follower-driven trip 496, 455 and 499 mVpp at tt, slow_cold and
+       fast_hot and 465 to 527 mVpp over the crossings. The supply dependence at cold (455 at
+       1.08 V, 505 to 527 at 1.32 V) and the comparator's mismatch spread (431 to 542 mVpp over
+       ten samples) leave the window open.
+   * - D5
+     - medium
+     - Start-up was measured after 30 ns off and against an amplitude read while the gate
+       network still settled.
+     - The first trial of each search is the start-up at vtune 0.1 V from the operating point.
+       The start-up at vtune 1.1 V follows an off time of several hundred nanoseconds, after the
+       tuning port has settled, and its final amplitude is read at the end of the start-up.
+     - macro t90_max_ns and t90 of each core at each vtune end.
+   * - D6
+     - medium
+     - The pushing bench stepped the supply within a run whose frequency still drifted by 47 to
+       100 MHz.
+     - Two runs that differ only in vcc, 60 mV apart, each from its own operating point, with
+       the same window and time step, and a null run at one supply.
+     - pushing bench, null run below 2 MHz/V.
+   * - D7
+     - medium
+     - A macro run took 12 to 17 CPU-minutes and CI 44 minutes of wall time.
+     - The macro searches both cores at vtune 0.1 V first, lets the tuning port settle once with
+       both cores off, and reads the vtune 1.1 V point at the end of each start-up.
+     - macro cpu_s; wall time of the clean-clone CI run in the README.
+   * - D8
+     - medium
+     - Block benches stood ideal sources in for their neighbours.
+     - The ef_buffer bench runs on the real band_switch and bias path, the ref_bias bench on
+       both cores' varactor networks, and the detector bench through the follower from a
+       driven collector and from a core at fixed codes.
+     - ef_buffer, ref_bias and detector benches.
+   * - D9
+     - medium
+     - The kit's default MOS model gives the varactor no loss, and the phase-noise estimate was
+       taken at a fixed code.
+     - Every bench simulates the varactor in the kit's RF variant, split into instances as
+       drawn. The varactor bench prints C and Q in both variants. The phase-noise bench runs at
+       the codes that the search holds at each corner.
+     - varactor bench; phase_noise bench.
+   * - D10
+     - low
+     - Detector comments gave rppd values at half the kit's.
+     - The detector was redrawn, and its comments give the values of the kit's sheet and end
+       resistance.
+     - detector bench.
+
+Review of the second plan
+-------------------------
+
+The changed plan was reviewed once more in the same way. The plan was changed again for each
+fault below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - E1
+     - high
+     - With bias_dac switched by en, a start-up from off at slow_cold waits for the idle mirror,
+       then charges the base from 0.3 mA, 50 to 68 ns in all.
+     - en acts on band_switch alone, so bias_dac and the replica stay biased while both cores
+       are off, and the replica's current (about 0.4 mA at code 15) sets the base charge.
+     - dac bench: base charge from en to 90% 5.2, 5.9 and 4.7 ns at tt, slow_cold and fast_hot
+       with a 4 pF stand-in base; macro t90.
+   * - E2
+     - high
+     - At vtune 0.1 V the varactor swings by more than the collector, so its cycle-averaged
+       capacitance lies above the small-signal value and the top of the band lies below what a
+       small-signal C-V predicts.
+     - The varactor bench prints the capacitance driven at the held swing beside the
+       small-signal value.
+     - varactor bench.
+   * - E3
+     - high
+     - With the RF variant's loss the held codes rise by 1.25 to 1.6 times, and a DAC sized on
+       the lossless model ends on code 31.
+     - Every bench runs the RF variant, and the DAC's full scale (about 8 mA of core current) is
+       set from that tank.
+     - core bench; macro codes at the three corners.
+   * - E4
+     - high
+     - Five settled vtune points, two start-ups from off and six trials need about 2 us a run.
+     - The macro reads the two vtune ends, and the first trial serves as the start-up at vtune
+       0.1 V.
+     - macro cpu_s.
+   * - E5
+     - medium
+     - A gate resistor small enough for a 20 ns port adds up to 0.9 of the coil's loss.
+     - The gate resistor (3.3 kohm in the low core) adds under a tenth of the coil's loss at the
+       trim point, and the tuning port's pole is stated instead.
+     - varactor bench, tuning port time constant.

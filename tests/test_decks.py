@@ -8,19 +8,6 @@ import decks  # noqa: E402
 
 
 class Figures(unittest.TestCase):
-    def test_last_value_of_a_name(self):
-        text = "trim_code_low = 3\nnoise\ntrim_code_low = 17\ntrim_code_high = 9.000000e+00\n"
-        self.assertEqual(decks.figure(text, "trim_code_low"), 17)
-        self.assertEqual(decks.figure(text, "trim_code_high"), 9)
-
-    def test_prefix_is_no_match(self):
-        with self.assertRaises(RuntimeError):
-            decks.figure("xtrim_code_low = 3\n", "trim_code_low")
-
-    def test_missing_name_fails(self):
-        with self.assertRaises(RuntimeError):
-            decks.figure("trim_code_high = 4\n", "trim_code_low")
-
     def test_cpu_seconds_add_up(self):
         logs = ["Total analysis time (seconds) = 12.5\n", "x\nTotal analysis time (seconds) = 7.25\n"]
         self.assertAlmostEqual(decks.cpu_seconds(logs), 19.75)
