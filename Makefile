@@ -9,14 +9,28 @@ VDD_fast_hot := 1.32
 CROSSINGS := ss_cold_low_bcs,ss_hot_low_wcs,ss_hot_low_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_cold_high_bcs,ff_cold_high_wcs,ss_cold_high_wcs
 BENCH ?= core
 
+# drawn cells, each from its own KLayout script
+LAYOUT_CELLS := band_switch
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 include mk/logic.mk
 
-.PHONY: all build macro test test-measure signoff pending clean crossings \
+.PHONY: all build layout layout-images macro test test-measure signoff pending clean crossings \
 	core dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor
 
 all: build
 
-build: logic-build
+build: logic-build layout
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p build/layout
+	OUT=$@ $(KLAYOUT) -r $<
+
+# pictures of the drawn cells in doc/
+layout-images: layout
+	CELLS="$(LAYOUT_CELLS)" $(KLAYOUT) -r layout/snapshot.py
 
 # main job: the nominal whole macro at one corner, without mismatch samples or the 1.32 V run
 macro: build

@@ -39,14 +39,4 @@ xpass_high base_high high_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.
 xclamp_low base_low low_off gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xclamp_high base_high high_off gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* wire estimate
-cw_sel sel gnd 4f
-cw_en en gnd 4f
-cw_low_off low_off gnd 5f
-cw_high_off high_off gnd 5f
-cw_en_low en_low gnd 10f
-cw_en_high en_high gnd 10f
-cw_vbias vbias gnd 5f
-cw_base_low base_low gnd 10f
-cw_base_high base_high gnd 10f
 .ends
