@@ -93,22 +93,4 @@ xshield4_14 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.8
 xshield4_15 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xswitch4 shield4 code4 unit4 gnd sg13_lv_nmos w=16u l=0.13u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
 
-* wire estimate
-cw_code4 code4 gnd 6f
-cw_code3 code3 gnd 6f
-cw_code2 code2 gnd 6f
-cw_code1 code1 gnd 6f
-cw_code0 code0 gnd 6f
-cw_unit4 unit4 gnd 18f
-cw_shield4 shield4 gnd 18f
-cw_unit3 unit3 gnd 10f
-cw_shield3 shield3 gnd 10f
-cw_unit2 unit2 gnd 6f
-cw_shield2 shield2 gnd 6f
-cw_unit1 unit1 gnd 4f
-cw_shield1 shield1 gnd 4f
-cw_unit0 unit0 gnd 3f
-cw_shield0 shield0 gnd 3f
-cw_iref iref gnd 20f
-cw_idac idac gnd 20f
 .ends bias_dac
