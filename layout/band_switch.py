@@ -8,6 +8,8 @@ LAYERS = {
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "m3pin": (30, 2),
 }
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -25,38 +27,33 @@ def square(layer, x, y, size):
 
 
 # vias
-# Every cut gets 0.055 um of metal around it, and metal pads of at least 0.40 um
-# on Metal2 and up to clear their 0.144 um2 minimum area.
-# On a channel track the Metal3 pad runs along the track, so that pads on
-# neighbouring tracks keep their spacing.
-def via(x, y, lower, upper):
+# Every cut gets 0.055 um of metal around it, and pads of at least 0.40 um on Metal2
+# and up for their 0.144 um2 minimum area. On a track the Metal3 pad runs along it, so
+# that pads on neighbouring tracks keep their spacing.
+def via(x, y, lower, upper, track=False):
     cuts = {1: "via1", 2: "via2", 3: "via3"}
     for level in range(lower, upper):
         square(cuts[level], x, y, 0.19)
         for metal in (level, level + 1):
             if metal == 1:
                 square("m1", x, y, 0.31)
-            elif metal == 3 and y in track_y.values():
+            elif metal == 3 and track:
                 rect("m3", x - 0.3, y - TRACK_WIDTH / 2, x + 0.3, y + TRACK_WIDTH / 2)
             else:
                 square("m%d" % metal, x, y, 0.40)
 
 
 def contacts(x0, y0, x1, y1):
-    # a row of contacts along the longer side of a strip
     along_x = (x1 - x0) >= (y1 - y0)
     length = (x1 - x0) if along_x else (y1 - y0)
     count = max(1, int((length - 0.16) / 0.36) + 1)
-    start = ((x0 if along_x else y0) + (length - (count - 1) * 0.36) / 2)
-    start = round(start / 0.005) * 0.005
+    start = round(((x0 if along_x else y0) + (length - (count - 1) * 0.36) / 2) / 0.005) * 0.005
     for k in range(count):
         if along_x:
             square("cont", start + k * 0.36, (y0 + y1) / 2, 0.16)
         else:
             square("cont", (x0 + x1) / 2, start + k * 0.36, 0.16)
 
-
-track_y = {}
 
 # kit devices
 variants = {}
@@ -142,8 +139,6 @@ PAIR_DRAIN = (3.4, 7.4, 11.4, 15.4)
 tracks = ["gnd", "vbias", "base_low", "base_high", "en_low", "en_high", "low_off", "high_off",
           "low_stack", "high_stack", "sel_bar", "sel", "en", "vcc"]
 ports = ["vbias", "sel", "en", "base_low", "base_high", "en_low", "en_high", "vcc", "gnd"]
-TRACK_PITCH = 0.6
-TRACK_WIDTH = 0.3
 
 # nmos row
 x = 3.5
@@ -156,7 +151,7 @@ n_right = x
 
 n_top = N_ROW + 2 + 0.22 + 0.35 + 0.2
 channel = n_top + 0.8
-track_y.update({net: round(channel + k * TRACK_PITCH, 3) for k, net in enumerate(tracks)})
+track_y = {net: round(channel + k * TRACK_PITCH, 3) for k, net in enumerate(tracks)}
 channel_top = channel + (len(tracks) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
 P_ROW = channel_top + 0.8 + 1.15
 
@@ -193,7 +188,7 @@ contacts(0.9, 0.22, cell_right - 0.9, 0.38)
 contacts(0.9, cell_top - 0.38, cell_right - 0.9, cell_top - 0.22)
 contacts(0.22, 0.9, 0.38, cell_top - 0.9)
 contacts(cell_right - 0.38, 0.9, cell_right - 0.22, cell_top - 0.9)
-via(0.3, track_y["gnd"], 1, 3)
+via(0.3, track_y["gnd"], 1, 3, track=True)
 
 # verticals
 # pmos terminals drop to the channel on Metal2, nmos terminals rise on Metal4
@@ -201,12 +196,12 @@ span = {net: [] for net in tracks}
 for net, tx, ty in p_terminals:
     via(tx, ty, 1, 2)
     rect("m2", tx - 0.15, track_y[net], tx + 0.15, ty)
-    via(tx, track_y[net], 2, 3)
+    via(tx, track_y[net], 2, 3, track=True)
     span[net].append(tx)
 for net, tx, ty in n_terminals:
     via(tx, ty, 1, 4)
     rect("m4", tx - 0.15, ty, tx + 0.15, track_y[net])
-    via(tx, track_y[net], 3, 4)
+    via(tx, track_y[net], 3, 4, track=True)
     span[net].append(tx)
 
 # channel tracks, ports run out to the left edge
