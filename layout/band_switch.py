@@ -6,7 +6,7 @@ OUT = os.environ.get("OUT", "build/layout/band_switch.gds")
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "m3pin": (30, 2),
+    "via3": (49, 0), "m4": (50, 0), "m3pin": (30, 2), "m3text": (30, 25),
 }
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
@@ -205,6 +205,7 @@ for net, tx, ty in n_terminals:
     span[net].append(tx)
 
 # channel tracks, ports run out to the left edge
+# Inner nets are named too, so that benches can probe them in any extraction.
 for net in tracks:
     y = track_y[net]
     left = 0.0 if net in ports else min(span[net]) - 0.2
@@ -212,6 +213,8 @@ for net in tracks:
     if net in ports:
         rect("m3pin", 0.0, y - TRACK_WIDTH / 2, 0.6, y + TRACK_WIDTH / 2)
         top.shapes(index["m3pin"]).insert(pya.DText(net, pya.DTrans(0.3, y)))
+    else:
+        top.shapes(index["m3text"]).insert(pya.DText(net, pya.DTrans(left + 0.3, y)))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)

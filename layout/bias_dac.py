@@ -6,7 +6,7 @@ OUT = os.environ.get("OUT", "build/layout/bias_dac.gds")
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "m3pin": (30, 2),
+    "via3": (49, 0), "m4": (50, 0), "m3pin": (30, 2), "m3text": (30, 25),
 }
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
@@ -251,6 +251,7 @@ for x0, y0, x1, y1 in [(0, 0, cell_right, 0.6), (0, cell_top - 0.6, cell_right, 
 via(cell_right - 0.3, track_y["gnd"], 1, 3, track=True)
 
 # main tracks, ports run out to the right edge
+# Inner nets are named too, so that benches can probe them in any extraction.
 for net in tracks:
     y = track_y[net]
     right = cell_right if net in ports else max(span[net]) + 0.2
@@ -258,6 +259,8 @@ for net in tracks:
     if net in ports:
         rect("m3pin", cell_right - 0.6, y - TRACK_WIDTH / 2, cell_right, y + TRACK_WIDTH / 2)
         top.shapes(index["m3pin"]).insert(pya.DText(net, pya.DTrans(cell_right - 0.3, y)))
+    else:
+        top.shapes(index["m3text"]).insert(pya.DText(net, pya.DTrans(right - 0.3, y)))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
