@@ -107,8 +107,9 @@ def place(kind, w, l, ng, x, y, nets, source_taps=(0.415,), drain_taps=(1.115,),
 # floor plan
 RING = 0.6
 N_ROW = RING + 1.0 + 1.15
-P_SPACE = 0.8
+DEVICE_SPACE = 0.8
 
+# kind, w, l, ng and the gate, source and drain nets
 n_row = [
     ("nmos", 0.5, 0.13, 1, ("sel", "gnd", "sel_bar")),
     ("nmos", 2, 0.13, 1, ("sel_bar", "gnd", "low_stack")),
@@ -146,7 +147,7 @@ n_terminals = []
 for kind, w, l, ng, nets in n_row:
     terms, right = place(kind, w, l, ng, x, N_ROW, nets)
     n_terminals += terms
-    x = right + P_SPACE + 0.44
+    x = right + DEVICE_SPACE + 0.44
 n_right = x
 
 n_top = N_ROW + 2 + 0.22 + 0.35 + 0.2
@@ -164,7 +165,7 @@ for kind, w, l, ng, nets in p_row:
     else:
         terms, right = place(kind, w, l, ng, x, P_ROW, nets)
     p_terminals += terms
-    x = right + P_SPACE + 0.44
+    x = right + DEVICE_SPACE + 0.44
 p_right = x
 
 # n-well and its ties
