@@ -31,8 +31,10 @@ xen_high_n en_high high_off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0
 * steering pair
 * en acts here alone, so bias_dac and the replica stay biased while both cores are off.
 * 128 um feeds the base through about 50 ohm, 0.2 ns against its 4 pF
-xpass_low base_low low_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
-xpass_high base_high high_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
+* 8 um fingers, because the extracted netlist holds a device for each finger and every one
+* adds to the macro's simulation time. 4 um fingers gave 1% less resistance, 16 um 17% more.
+xpass_low base_low low_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+xpass_high base_high high_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 
 * base clamps
 * 4 um takes an idle 4 pF base under 0.1 V in about 7 ns at slow_cold and holds its core off

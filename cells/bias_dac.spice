@@ -19,6 +19,7 @@ xreference4 iref iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4
 xunit0_0 unit0 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xshield0_0 idac iref shield0 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 * 1 um of switch per unit, 4 to 7 mV at 5 uA
+* Fingers of up to 4 um, because the extracted netlist holds a device for each finger.
 xswitch0 shield0 code0 unit0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bit 1, 2 units
@@ -26,7 +27,7 @@ xunit1_0 unit1 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.6
 xunit1_1 unit1 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xshield1_0 idac iref shield1 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xshield1_1 idac iref shield1 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-xswitch1 shield1 code1 unit1 gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xswitch1 shield1 code1 unit1 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bit 2, 4 units
 xunit2_0 unit2 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -37,7 +38,7 @@ xshield2_0 idac iref shield2 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88
 xshield2_1 idac iref shield2 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xshield2_2 idac iref shield2 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xshield2_3 idac iref shield2 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-xswitch2 shield2 code2 unit2 gnd sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xswitch2 shield2 code2 unit2 gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * bit 3, 8 units
 xunit3_0 unit3 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -56,7 +57,7 @@ xshield3_4 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88
 xshield3_5 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xshield3_6 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xshield3_7 idac iref shield3 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-xswitch3 shield3 code3 unit3 gnd sg13_lv_nmos w=8u l=0.13u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xswitch3 shield3 code3 unit3 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * bit 4, 16 units
 xunit4_0 unit4 iref gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -91,6 +92,6 @@ xshield4_12 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.8
 xshield4_13 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xshield4_14 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 xshield4_15 idac iref shield4 gnd sg13_lv_nmos w=32u l=1u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-xswitch4 shield4 code4 unit4 gnd sg13_lv_nmos w=16u l=0.13u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+xswitch4 shield4 code4 unit4 gnd sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 .ends bias_dac

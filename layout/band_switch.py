@@ -101,7 +101,7 @@ def place(kind, w, l, ng, x, y, nets, source_taps=(0.415,), drain_taps=(1.115,),
     terminals = [(gate, x - 0.285, y - 0.425)]
     terminals += [(source, x + t, y - 0.80 - bus / 2) for t in source_taps]
     terminals += [(drain, x + t, y + strip_top + 0.22 + bus / 2) for t in drain_taps]
-    return terminals, x + right
+    return terminals, x + right, y + strip_top + 0.22 + bus
 
 
 # floor plan
@@ -126,16 +126,16 @@ p_row = [
     ("pmos", 1, 0.13, 1, ("sel_bar", "vcc", "low_off")),
     ("pmos", 1, 0.13, 1, ("en", "vcc", "low_off")),
     ("pmos", 4, 0.13, 2, ("low_off", "vcc", "en_low")),
-    ("pmos", 128, 0.13, 32, ("low_off", "vbias", "base_low")),
-    ("pmos", 128, 0.13, 32, ("high_off", "vbias", "base_high")),
+    ("pmos", 128, 0.13, 16, ("low_off", "vbias", "base_low")),
+    ("pmos", 128, 0.13, 16, ("high_off", "vbias", "base_high")),
     ("pmos", 4, 0.13, 2, ("high_off", "vcc", "en_high")),
     ("pmos", 1, 0.13, 1, ("en", "vcc", "high_off")),
     ("pmos", 1, 0.13, 1, ("sel", "vcc", "high_off")),
 ]
 
-# steering pair taps every 4 um, sources and drains interleaved
-PAIR_SOURCE = (1.4, 5.4, 9.4, 13.4)
-PAIR_DRAIN = (3.4, 7.4, 11.4, 15.4)
+# steering pair taps, sources and drains interleaved
+PAIR_SOURCE = (0.415, 2.515, 4.615, 6.715)
+PAIR_DRAIN = (1.465, 3.565, 5.665, 7.765)
 
 tracks = ["gnd", "vbias", "base_low", "base_high", "en_low", "en_high", "low_off", "high_off",
           "low_stack", "high_stack", "sel_bar", "sel", "en", "vcc"]
@@ -144,13 +144,14 @@ ports = ["vbias", "sel", "en", "base_low", "base_high", "en_low", "en_high", "vc
 # nmos row
 x = 3.5
 n_terminals = []
+n_top = 0
 for kind, w, l, ng, nets in n_row:
-    terms, right = place(kind, w, l, ng, x, N_ROW, nets)
+    terms, right, device_top = place(kind, w, l, ng, x, N_ROW, nets)
     n_terminals += terms
+    n_top = max(n_top, device_top + 0.2)
     x = right + DEVICE_SPACE + 0.44
 n_right = x
 
-n_top = N_ROW + 2 + 0.22 + 0.35 + 0.2
 channel = n_top + 0.8
 track_y = {net: round(channel + k * TRACK_PITCH, 3) for k, net in enumerate(tracks)}
 channel_top = channel + (len(tracks) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
@@ -159,17 +160,18 @@ P_ROW = channel_top + 0.8 + 1.15
 # pmos row
 x = 3.5
 p_terminals = []
+p_top = 0
 for kind, w, l, ng, nets in p_row:
-    if ng == 32:
-        terms, right = place(kind, w, l, ng, x, P_ROW, nets, PAIR_SOURCE, PAIR_DRAIN, bus=0.6)
+    if w == 128:
+        terms, right, device_top = place(kind, w, l, ng, x, P_ROW, nets, PAIR_SOURCE, PAIR_DRAIN, bus=0.6)
     else:
-        terms, right = place(kind, w, l, ng, x, P_ROW, nets)
+        terms, right, device_top = place(kind, w, l, ng, x, P_ROW, nets)
     p_terminals += terms
+    p_top = max(p_top, device_top)
     x = right + DEVICE_SPACE + 0.44
 p_right = x
 
 # n-well and its ties
-p_top = P_ROW + 4 + 0.22 + 0.6
 tie = p_top + 0.6
 cell_right = max(n_right, p_right) + 1.0
 rect("activ", 1.8, tie, cell_right - 1.6, tie + 0.5)

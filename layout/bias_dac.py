@@ -1,4 +1,6 @@
+import math
 import os
+
 import pya
 
 OUT = os.environ.get("OUT", "build/layout/bias_dac.gds")
@@ -195,15 +197,14 @@ SWITCH_Y = ARRAY_Y
 
 main_terminals = []
 x = BLOCK_X + 0.44
-for bit in range(5):
+for bit, fingers in enumerate([1, 1, 1, 2, 4]):
     nets = ("code%d" % bit, "unit%d" % bit, "shield%d" % bit)
-    width = 2 ** bit
-    terms, right, switch_top = place(width, 0.13, 2 ** bit, x, SWITCH_Y, nets)
+    terms, right, switch_top = place(2 ** bit, 0.13, fingers, x, SWITCH_Y, nets)
     main_terminals += [(net, tx, ty, 4) for net, tx, ty in terms]
     x = right + 1.2 + 0.44
 
-channel = round(ARRAY_Y + 2.57 + 0.5 - TRACK_PITCH, 3)
-assert channel - switch_top > 0.8
+grid = ARRAY_Y + 2.57 + 0.5
+channel = round(grid + math.ceil((switch_top + 0.9 - grid) / TRACK_PITCH) * TRACK_PITCH, 3)
 track_y = {net: round(channel + k * TRACK_PITCH, 3) for k, net in enumerate(tracks)}
 channel_top = track_y[tracks[-1]] + TRACK_WIDTH / 2
 for row_slots in slots.values():
