@@ -31,22 +31,14 @@ xen_high_n en_high high_off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0
 * steering pair
 * en acts here alone, so bias_dac and the replica stay biased while both cores are off.
 * 128 um feeds the base through about 50 ohm, 0.2 ns against its 4 pF
-xpass_low base_low low_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
-xpass_high base_high high_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u
+* 8 um fingers, because the extracted netlist holds a device for each finger and every one
+* adds to the macro's simulation time. 4 um fingers gave 1% less resistance, 16 um 17% more.
+xpass_low base_low low_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
+xpass_high base_high high_off vbias vcc sg13_lv_pmos w=128u l=0.13u ng=16 as=26.72p ad=24.32p ps=150.68u pd=134.08u
 
 * base clamps
 * 4 um takes an idle 4 pF base under 0.1 V in about 7 ns at slow_cold and holds its core off
 xclamp_low base_low low_off gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xclamp_high base_high high_off gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* wire estimate
-cw_sel sel gnd 4f
-cw_en en gnd 4f
-cw_low_off low_off gnd 5f
-cw_high_off high_off gnd 5f
-cw_en_low en_low gnd 10f
-cw_en_high en_high gnd 10f
-cw_vbias vbias gnd 5f
-cw_base_low base_low gnd 10f
-cw_base_high base_high gnd 10f
 .ends
