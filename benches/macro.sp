@@ -24,8 +24,11 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 
 .include iref_source.inc
 
-* clock, 100 MHz through 50 ohm, rising at 5 ns + k 10 ns
-vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* clock, 100 MHz through 50 ohm, rising at 5 ns + k 10 ns, running only for each search
+* the tester stops it between searches, which keeps the comparator's edges out of the reads
+.param clocks_low={floor((t_read_low+5)/10)} clocks_high={floor((t_read_high+15-t_search_high)/10)}
+vclk_low clk_mid 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n {clocks_low})
+vclk_high clk_src clk_mid pulse(0 {vdd} {(t_search_high-10)*1n} 100p 100p 4.9n 10n {clocks_high})
 rclk clk_src clk 50
 
 * vtune through a 500 ohm source with 10 pF at the pin
