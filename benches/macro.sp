@@ -8,7 +8,9 @@ samtrimvco whole macro: trim each core at vtune 0.1 V, read both vtune ends, sta
 * periods). en rises just after the first trial's code, so that trial is the start-up at vtune 0.1 V.
 * both cores are searched at vtune 0.1 V before vtune moves, so the tuning port settles once, with both
 * cores off, and each start-up at vtune 1.1 V comes after the core has been off since its search.
-.param t_trial=80 t_read=15 t_port=250 t_final=60
+* after 150 ns the gates still sit short of 1.1 V, which reads the bottom of each core high, so
+* band_bottom and overlap err toward failing.
+.param t_trial=80 t_read=15 t_port=150 t_final=50
 .param t_search_low=55 t_read_low={t_search_low+6*t_trial+5}
 .param t_search_high={t_read_low+t_read+20} t_read_high={t_search_high+6*t_trial+5}
 .param t_up={t_read_high+t_read}
