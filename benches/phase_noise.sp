@@ -1,4 +1,4 @@
-samtrimvco phase noise at 1 MHz, leeson estimate for each core at code 16 and vtune 0.6 V, tuning port noise added
+samtrimvco phase noise at 1 MHz, leeson estimate for each core at code 31 and vtune 0.6 V, tuning port noise added
 
 .include ../cells/samtrimvco.spice
 
@@ -6,7 +6,7 @@ samtrimvco phase noise at 1 MHz, leeson estimate for each core at code 16 and vt
 .option sparse
 
 .param core_high=0 enable=1
-.param code=16 vtune_set=0.6
+.param code=31 vtune_set=0.6
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
 
@@ -95,13 +95,22 @@ foreach side 0 1
   let noise_factor = onoise_spectrum^2/resistors
   set noise_factor = $&noise_factor
 
+  * tuning port noise at 1 MHz across the varactor, less the bench's own vtune source resistor
+  * it reaches the phase through the tuning slope as narrowband fm, and is read at the same
+  * operating point, since a second operating point with the core on does not always converge
+  noise v(xdut.x{$core}.gate,xdut.x{$core}.sd) vvt lin 1 1e6 1e6 1
+  let port = onoise_spectrum^2 - onoise_rvt^2
+  set port = $&port
+
   * loaded q of the tank
   * read with en low, so that the core transistor is off and the small-signal circuit is stable
   alterparam enable = 0
   reset
   let f_start = 0.8*$f0
   let f_stop = 1.2*$f0
-  ac lin 801 $&f_start $&f_stop
+  set f_low = $&f_start
+  set f_high = $&f_stop
+  ac lin 801 $f_low $f_high
   let phase = cph(v(xdut.col_$core))
   let magnitude = abs(v(xdut.col_$core))
   meas ac f_tank when phase=0 fall=1
@@ -128,18 +137,17 @@ foreach side 0 1
   echo noise_factor_{$core} = $noise_factor
   echo pn_leeson_{$core}_dbc_hz = $&pn
   set pn_leeson = $&pn
-  set f_range = ( $&f_start $&f_stop )
 
   * tuning slope, from the idle tank's resonance 50 mV either side
   alterparam vtune_set = 0.55
   reset
-  ac lin 801 $f_range
+  ac lin 801 $f_low $f_high
   let phase = cph(v(xdut.col_$core))
   meas ac f_side when phase=0 fall=1
   set f_minus = $&f_side
   alterparam vtune_set = 0.65
   reset
-  ac lin 801 $f_range
+  ac lin 801 $f_low $f_high
   let phase = cph(v(xdut.col_$core))
   meas ac f_side when phase=0 fall=1
   set f_plus = $&f_side
@@ -147,16 +155,10 @@ foreach side 0 1
   let kvco = ($f_plus - $f_minus)/0.1
   set kvco = $&kvco
 
-  * tuning port noise at 1 MHz across the varactor, less the bench's own vtune source resistor
-  * it reaches the phase through the tuning slope as narrowband fm
-  alterparam enable = 1
-  reset
-  noise v(xdut.x{$core}.gate,xdut.x{$core}.sd) vvt lin 1 1e6 1e6 1
-  let port = onoise_spectrum^2 - onoise_rvt^2
-  let pn_port = 10*log10($kvco^2*port/(2*1e12))
+  let pn_port = 10*log10($kvco^2*$port/(2*1e12))
   let pn_total = 10*log10(10^($pn_leeson/10) + 10^(pn_port/10))
   let kvco_mhz_v = $kvco/1e6
-  let port_nv = 1e9*sqrt(port)
+  let port_nv = 1e9*sqrt($port)
   echo kvco_{$core}_mhz_per_v = $&kvco_mhz_v
   echo tune_noise_{$core}_nv_rthz = $&port_nv
   echo pn_tune_{$core}_dbc_hz = $&pn_port

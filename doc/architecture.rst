@@ -192,7 +192,7 @@ The bench ``pushing`` holds each core at code 31 at vtune 0.6 V in runs of their
 corner's supply and 60 mV from it within 1.08 to 1.32 V, each from its own operating point, with
 the time step held under 1.5 ps, and a null run on the high core at one supply with the enable
 moved by 137 ps. It fails where code 31 gives less than 400 mVpp. ``phase_noise`` gives a
-Leeson estimate for each core at code 16 and vtune 0.6 V, from the idle tank's loaded Q and the
+Leeson estimate for each core at code 31 and vtune 0.6 V, from the idle tank's loaded Q and the
 noise factor from .noise, and adds the tuning port's resistor noise through the tuning slope.
 
 Block benches for the cores, the varactor, the DAC with the replica and the band switch, the
