@@ -162,3 +162,42 @@ Macro time step at high codes
    In the macro at tt, the time step shrinks about six times once the search tries codes near
    the top of the range, where the core's swing clips. A run of the whole schedule then takes
    several times the CPU time of its first 300 ns.
+
+Macro run does not finish
+   With the cores as built, the whole-macro bench did not finish in 60 minutes of wall time
+   (about 50 CPU-minutes) at tt, slow_cold, fast_hot or their 1.32 V cases. A trial run of the
+   same deck took 60 to 70 CPU-seconds for each 100 ns at low codes, about 1.5 times the cost with
+   the varactor in the default model, and about six times as long once the search reached high
+   codes. The schedule was cut from 1.67 to 1.38 us and the clock now runs only during the
+   searches, but no run has finished since. The bench's limit is 20 minutes, and its rows stand
+   open.
+
+Phase-noise bench on the new cores
+   At code 16 the low core had not settled into oscillation within 200 ns at tt, so the deck's
+   frequency measure failed. The bench now runs at code 31. Vectors made with let before an ac
+   run were lost when the ac plot opened, so the frequency range is kept in set variables. A
+   second operating point with the core on, after the ac runs, did not converge, so the tuning
+   port's noise is read right after the first noise run, at the same operating point.
+
+Metal3 spacing in band_switch
+   0.40 um via pads on neighbouring 0.6 um-pitch tracks at the same x left 0.20 um of space
+   (M3.b). Pads on a track are now drawn along the track at its width.
+
+Contacts off the grid
+   Contact rows centred on a strip fell off the 5 nm grid (cont_drw_Offgrid). The row start is
+   now snapped to 5 nm.
+
+Wire loads against LVS
+   LVS refused the schematics of the drawn cells because their ideal wire capacitors cannot be
+   drawn. The drawn cells lost their wire estimates, which extraction replaces.
+
+Metal3 spacing in bias_dac
+   Array tracks running out to their collector columns met the main channel's tracks, whose grid
+   was 0.2 um off. The main channel now shares the array's 0.6 um track grid, and the script
+   asserts that an overlapping main track is the same net or starts right of every collector.
+
+Extracted cells cost CPU time
+   Magic's netlist holds one device per finger. With 4 um fingers on the steering pair and 1 um
+   fingers on the bit switches, the extracted cells raised a macro run's CPU time by 71%. Wider
+   fingers of the same total width (steering pair on-resistance 47.5 against 46.9 ohm at tt)
+   bring it to 45%.
