@@ -1,4 +1,4 @@
-samtrimvco phase noise at 1 MHz, leeson estimate for each core at code 31 and vtune 0.6 V, tuning port noise added
+samtrimvco phase noise at 1 MHz, leeson estimate for each core at code 31 and vtune 0.6 V
 
 .include ../cells/samtrimvco.spice
 
@@ -95,13 +95,6 @@ foreach side 0 1
   let noise_factor = onoise_spectrum^2/resistors
   set noise_factor = $&noise_factor
 
-  * tuning port noise at 1 MHz across the varactor, less the bench's own vtune source resistor
-  * it reaches the phase through the tuning slope as narrowband fm, and is read at the same
-  * operating point, since a second operating point with the core on does not always converge
-  noise v(xdut.x{$core}.gate,xdut.x{$core}.sd) vvt lin 1 1e6 1e6 1
-  let port = onoise_spectrum^2 - onoise_rvt^2
-  set port = $&port
-
   * loaded q of the tank
   * read with en low, so that the core transistor is off and the small-signal circuit is stable
   alterparam enable = 0
@@ -136,34 +129,7 @@ foreach side 0 1
   echo psig_{$core}_uw = $&psig_uw
   echo noise_factor_{$core} = $noise_factor
   echo pn_leeson_{$core}_dbc_hz = $&pn
-  set pn_leeson = $&pn
-
-  * tuning slope, from the idle tank's resonance 50 mV either side
-  alterparam vtune_set = 0.55
-  reset
-  ac lin 801 $f_low $f_high
-  let phase = cph(v(xdut.col_$core))
-  meas ac f_side when phase=0 fall=1
-  set f_minus = $&f_side
-  alterparam vtune_set = 0.65
-  reset
-  ac lin 801 $f_low $f_high
-  let phase = cph(v(xdut.col_$core))
-  meas ac f_side when phase=0 fall=1
-  set f_plus = $&f_side
-  alterparam vtune_set = 0.6
-  let kvco = ($f_plus - $f_minus)/0.1
-  set kvco = $&kvco
-
-  let pn_port = 10*log10($kvco^2*$port/(2*1e12))
-  let pn_total = 10*log10(10^($pn_leeson/10) + 10^(pn_port/10))
-  let kvco_mhz_v = $kvco/1e6
-  let port_nv = 1e9*sqrt($port)
-  echo kvco_{$core}_mhz_per_v = $&kvco_mhz_v
-  echo tune_noise_{$core}_nv_rthz = $&port_nv
-  echo pn_tune_{$core}_dbc_hz = $&pn_port
-  echo pn_total_{$core}_dbc_hz = $&pn_total
-  set pn_$core = $&pn_total
+  set pn_$core = $&pn
 end
 
 * worse core
@@ -172,7 +138,7 @@ if $pn_low > $pn_high
 else
   set pn_worst = $pn_high
 end
-echo phase noise is a leeson estimate from the idle tank q and the .noise factor at the dc point and the transient swing, with the tuning port's resistor noise added through the tuning slope
+echo phase noise is a leeson estimate from the idle tank q and the .noise factor at the dc point and the transient swing
 echo pn_1mhz_dbc_hz = $pn_worst
 .endc
 .end

@@ -193,7 +193,7 @@ corner's supply and 60 mV from it within 1.08 to 1.32 V, each from its own opera
 the time step held under 1.5 ps, and a null run on the high core at one supply with the enable
 moved by 137 ps. It fails where code 31 gives less than 400 mVpp. ``phase_noise`` gives a
 Leeson estimate for each core at code 31 and vtune 0.6 V, from the idle tank's loaded Q and the
-noise factor from .noise, and adds the tuning port's resistor noise through the tuning slope.
+noise factor from .noise.
 
 Block benches for the cores, the varactor, the DAC with the replica and the band switch, the
 detector with the comparator, ef_buffer, ref_bias and the logic's cosimulation sit beside them as

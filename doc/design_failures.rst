@@ -176,8 +176,9 @@ Phase-noise bench on the new cores
    At code 16 the low core had not settled into oscillation within 200 ns at tt, so the deck's
    frequency measure failed. The bench now runs at code 31. Vectors made with let before an ac
    run were lost when the ac plot opened, so the frequency range is kept in set variables. A
-   second operating point with the core on, after the ac runs, did not converge, so the tuning
-   port's noise is read right after the first noise run, at the same operating point.
+   second noise run for the tuning port did not converge at its operating point, which the first
+   noise run reached only through gmin stepping, so the tuning port's noise is left out of the
+   estimate for now.
 
 Metal3 spacing in band_switch
    0.40 um via pads on neighbouring 0.6 um-pitch tracks at the same x left 0.20 um of space

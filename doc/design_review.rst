@@ -277,9 +277,10 @@ bench and corner named, or from the macro run named.
      - The kit's default MOS model gives the varactor no loss, and the phase-noise estimate was
        taken at a fixed code.
      - Every bench simulates the varactor in the kit's RF variant, split into instances as
-       drawn. The varactor bench prints C and Q in both variants. The phase-noise bench runs at
-       the codes that the search holds at each corner.
-     - varactor bench; phase_noise bench.
+       drawn. The varactor bench prints C and Q in both variants. The phase-noise bench is to run
+       at the code that the search holds at each corner, and runs at code 31 for now.
+     - varactor bench; phase_noise bench at tt, code 31: -110.7 and -106.3 dBc/Hz for the low
+       and high core (Leeson estimate, schematic). The held code is open.
    * - D10
      - low
      - Detector comments gave rppd values at half the kit's.
@@ -334,5 +335,6 @@ fault below.
      - medium
      - A gate resistor small enough for a 20 ns port adds up to 0.9 of the coil's loss.
      - The gate resistor (3.3 kohm in the low core) adds under a tenth of the coil's loss at the
-       trim point, and the tuning port's pole is stated instead.
+       trim point, and the tuning port's pole is stated instead. Adding the tuning port's noise
+       to the phase-noise estimate is open.
      - varactor bench, tuning port time constant.
