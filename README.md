@@ -46,6 +46,10 @@ of a clean-clone `.ci/run` on this revision has not been measured.
 | swing at out at vtune 0.6 V, code 31, mVpp (low, high core) | | 621, 499 | same run |
 | CPU time of the pushing bench, s | | 1436 | same run |
 
+At slow_cold the low core gives only 368 mVpp at code 31 and vtune 0.6 V, and its two held runs
+read -44.7 MHz/V. At fast_hot the low core's two runs read about -17 MHz/V with 887 mVpp. Both
+come from a pushing run at those corners that was stopped after the low core's runs.
+
 Block figures, each from its own bench at the corner named (`signoff sim`):
 
 | Figure | tt | slow_cold | fast_hot | Bench |
