@@ -5,12 +5,12 @@ end of a start-up from off. The searches' trials are found from the code lines a
 sel, en and the logic lines are read against half the largest en level.
 """
 
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
+import decks  # noqa: E402
 import rawfile  # noqa: E402
 
 
@@ -278,10 +278,10 @@ def cpu_seconds(log):
         text = open(log, errors="replace").read()
     except OSError as error:
         raise MeasureError(f"cannot read {log}: {error}") from None
-    found = re.findall(r"Total analysis time \(seconds\) = *([\d.eE+-]+)", text)
-    if not found:
-        raise MeasureError(f"{log} has no analysis time; the deck must end with 'rusage everything'")
-    return sum(float(value) for value in found)
+    try:
+        return decks.cpu_seconds([text])
+    except RuntimeError:
+        raise MeasureError(f"{log} has no analysis time; the deck must end with 'rusage everything'") from None
 
 
 def main(argv):
