@@ -10,18 +10,9 @@
 * plain mirror of 1 um length moved 2.5 to 5%.
 xdiode_top diode_shield idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
 xdiode idac idac diode_shield vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
-xoutput_top1 output_shield1 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
-xoutput1 vbias idac output_shield1 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
-xoutput_top2 output_shield2 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
-xoutput2 vbias idac output_shield2 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
-xoutput_top3 output_shield3 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
-xoutput3 vbias idac output_shield3 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
-xoutput_top4 output_shield4 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
-xoutput4 vbias idac output_shield4 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
-xoutput_top5 output_shield5 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
-xoutput5 vbias idac output_shield5 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
-xoutput_top6 output_shield6 idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
-xoutput6 vbias idac output_shield6 vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
+* six copies of the diode's pair, one instance each with m
+xoutput_top output_shield idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u m=6
+xoutput vbias idac output_shield vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u m=6
 
 * core replica
 * A tenth of the core's 40 emitters on ten times its 12 ohm emitter return, so the core

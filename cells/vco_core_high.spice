@@ -22,34 +22,10 @@ xre e emit gnd rppd w=20u l=2.1u b=0
 
 * tuning branch
 xcb1 coil gate cap_cmim w=81.6u l=81.6u
-* rf cells of 4 fingers of 10 um, one instance each as drawn. cells this large keep the
-* instance count and the simulation time down, at a q near 17 at the trim point
-xvar1 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar2 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar3 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar4 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar5 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar6 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar7 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar8 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar9 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar10 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar11 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar12 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar13 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar14 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar15 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar16 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar17 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar18 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar19 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar20 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar21 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar22 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar23 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar24 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar25 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xvar26 sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* 26 rf cells of 4 fingers of 10 um, as drawn, at a q near 17 at the trim point.
+* one instance with m, because the kit's rf variant is a non-quasi-static model that
+* costs several times a plain device at each time point
+xvar sd gate sd gnd sg13_lv_nmos w=40u l=0.3u ng=4 rfmode=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u m=26
 * about 12 ohm in the return of the source and drain, which carry most of the current in inversion.
 * it lowers the tank q at the strong end more than at the trim point, which flattens the amplitude
 * over vtune and keeps the core current from running away at the strong end
