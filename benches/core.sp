@@ -49,8 +49,8 @@ set num_threads=1
 * emitter choke resistance, 2 pi 2.8 GHz 1.5 nH / 10
 let rchoke = 2.6389
 
-* a code below the held one at the weak end, the held code over vtune and one code above it at the
-* strong end. the base settles in about 20 ns and the start-up near the trim takes up to about 50 ns,
+* code 20 stands for the held codes, 17 to 28 over the corners: 19 at the weak end, 20 over vtune
+* and 21 at the strong end. the base settles in about 20 ns and the start-up near the trim takes up to about 50 ns,
 * so the window is 70 to 85 ns. the source and drain node recovers from the base step over about 1 us, which moves
 * the mid-vtune frequency by a few MHz and leaves the ends alone.
 foreach side 0 1
@@ -59,7 +59,7 @@ foreach side 0 1
   if $side = 1
     set name = high
   end
-  foreach point 5010 6010 6060 6110 7110
+  foreach point 19010 20010 20060 20110 21110
     alterparam point = $point
     reset
     tran 8p 85n
@@ -120,8 +120,8 @@ foreach side 0 1
   end
   * amplitude at the held code must not rise toward the weak end
   let rising = 0
-  if $amp_6010 <= $amp_6060
-    if $amp_6060 <= $amp_6110
+  if $amp_20010 <= $amp_20060
+    if $amp_20060 <= $amp_20110
       let rising = 1
     end
   end

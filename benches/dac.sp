@@ -8,8 +8,9 @@ bias dac, replica and band switch into the bases of both cores
 .param vsupply={supply_select == 1 ? 1.08 : (supply_select == 2 ? 1.32 : vcorner)}
 
 * coils as in the top level
-.param qcoil=10 fcoil=2.8e9 ltank=4n lchoke=12n
+.param qcoil=10 fcoil=2.8e9 ltank=4n lchoke=12n lemit=1.5n
 .param rtank={2*3.14159265*fcoil*ltank/qcoil} rchoke={2*3.14159265*fcoil*lchoke/qcoil}
+.param remit={2*3.14159265*fcoil*lemit/qcoil}
 
 * supplies
 * The bias path (replica with the dac current, band_switch) has its own 0 V branch so that
@@ -56,8 +57,8 @@ lcol_low collector_supply_low choke_col_low {lchoke}
 rcol_low choke_col_low col_low {rchoke}
 ltank_low col_low tank_low {ltank}
 rtank_low tank_low coil_low {rtank}
-lemit_low emit_low choke_emit_low {lchoke}
-remit_low choke_emit_low 0 {rchoke}
+lemit_low emit_low choke_emit_low {lemit}
+remit_low choke_emit_low 0 {remit}
 xlow col_low coil_low emit_low base_low vtune vfix 0 vco_core_low
 
 * high core
@@ -66,8 +67,8 @@ lcol_high collector_supply_high choke_col_high {lchoke}
 rcol_high choke_col_high col_high {rchoke}
 ltank_high col_high tank_high {ltank}
 rtank_high tank_high coil_high {rtank}
-lemit_high emit_high choke_emit_high {lchoke}
-remit_high choke_emit_high 0 {rchoke}
+lemit_high emit_high choke_emit_high {lemit}
+remit_high choke_emit_high 0 {remit}
 xhigh col_high coil_high emit_high base_high vtune vfix 0 vco_core_high
 
 * tuning voltage at the weak end, through a source impedance
@@ -81,8 +82,8 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 
 .control
 set num_threads=1
-* tt trimmed code
-set held = 15
+* the low core's held code at tt (macro bench)
+set held = 17
 
 let core_all = vector(32)
 let idac_all = vector(32)

@@ -1,8 +1,8 @@
-"""Pushing bench: each core held at code 31, at two supplies 60 mV apart, each run from its own operating point.
+"""Pushing bench: each core at its held code, at two supplies 60 mV apart, each run from its own operating point.
 
-Code 31 gives at least 400 mVpp at every corner by design, and the bench fails where it does not, so no
-search is needed to find a code. The null run, on the high core, repeats the first supply with the
-enable 137 ps later, which moves the sampling phase.
+The codes are the ones that the macro bench's search holds at each corner, so this bench needs no search
+of its own, and it fails under 400 mVpp. The null run, on the high core, repeats the first supply with
+the enable 137 ps later, which moves the sampling phase.
 """
 
 import os
@@ -14,11 +14,15 @@ import decks  # noqa: E402
 import rawfile  # noqa: E402
 import vco_measure  # noqa: E402
 
-CODE = 31
+# low and high core, from the nominal macro runs at 1.2, 1.08 and 1.32 V (schematic)
+HELD = {"tt": (17, 19), "slow_cold": (22, 28), "fast_hot": (17, 17)}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in HELD:
+        raise RuntimeError(f"no held code is known for corner {corner}")
     supply = float(os.environ["SIGNOFF_VDD"])
     other = supply + 0.06 if supply < 1.29 else supply - 0.06
     cases = {"first": (supply, 0), "second": (other, 0), "null": (supply, 0.137)}
@@ -28,7 +32,7 @@ def main():
         for case, (level, delay) in cases.items():
             if case == "null" and core == 0:
                 continue
-            params = {"code": CODE, "core_high": core, "supply": level, "en_delay": delay}
+            params = {"code": HELD[corner][core], "core_high": core, "supply": level, "en_delay": delay}
             run = folder / f"{name}_{case}"
             run.mkdir(exist_ok=True)
             logs.append(decks.simulate(decks.compose("pushing_hold.sp", run, params), run))
@@ -36,8 +40,9 @@ def main():
     figures = vco_measure.pushing(runs)
     for name in ("low", "high"):
         if figures[f"amp_{name}_mvpp"] < 400:
-            raise RuntimeError(f"code {CODE} gives the {name} core {figures[f'amp_{name}_mvpp']:.0f} mVpp, under 400")
-    for name, value in {"code": CODE, **figures, "cpu_s": decks.cpu_seconds(logs)}.items():
+            raise RuntimeError(f"the {name} core gives {figures[f'amp_{name}_mvpp']:.0f} mVpp at its held code, under 400")
+    codes = {"code_low": HELD[corner][0], "code_high": HELD[corner][1]}
+    for name, value in {**codes, **figures, "cpu_s": decks.cpu_seconds(logs)}.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 

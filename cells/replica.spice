@@ -4,15 +4,20 @@
 * ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
 
 * pmos mirror, one to six
-* Each device is a self-cascode, a 400/0.5 device at the supply in its linear region and a
-* 2400/0.5 device below it on the same gate. The output keeps its ratio within 4% down to
-* 0.1 V across it (code 31 at slow_cold) and moves about 1% over the supply range, where a
-* plain mirror of 1 um length moved 2.5 to 5%.
-xdiode_top diode_shield idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
-xdiode idac idac diode_shield vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u
-* six copies of the diode's pair, one instance each with m
-xoutput_top output_shield idac vcc vcc sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u m=6
-xoutput vbias idac output_shield vcc sg13_lv_pmos w=2400u l=0.5u ng=120 as=462p ad=456p ps=2486u pd=2446u m=6
+* Each device is a self-cascode, a 280/0.35 device at the supply in its linear region and a
+* 1680/0.35 device below it on the same gate, in weak inversion for headroom at code 31 at
+* slow_cold. The six output pairs charge the base in a few ns. The idac node still holds about
+* 65 pF of gate, which sets its settling after a code step. 0.5 um devices held twice that,
+* and 0.25 um devices moved the core current by 2.6% over the supply range.
+xdiode_top diode_shield idac vcc vcc sg13_lv_pmos w=280u l=0.35u ng=28 as=56.2p ad=53.2p ps=311.24u pd=290.64u
+xdiode idac idac diode_shield vcc sg13_lv_pmos w=1680u l=0.35u ng=84 as=325.2p ad=319.2p ps=1752.5u pd=1711.9u
+xoutput_top output_shield idac vcc vcc sg13_lv_pmos w=280u l=0.35u ng=28 as=56.2p ad=53.2p ps=311.24u pd=290.64u m=6
+xoutput vbias idac output_shield vcc sg13_lv_pmos w=1680u l=0.35u ng=84 as=325.2p ad=319.2p ps=1752.5u pd=1711.9u m=6
+
+* code 0 bleed
+* About 1 uA keeps the mirror on at code 0, so the first trial of a search starts from a
+* biased gate instead of slewing it from vcc.
+xbleed idac gnd gnd rhigh w=0.5u l=250u b=0
 
 * core replica
 * A tenth of the core's 40 emitters on ten times its 12 ohm emitter return, so the core

@@ -16,9 +16,9 @@ xc1 col e cap_cmim w=40.8u l=40.8u
 xc2 e gnd cap_cmim w=62.3u l=62.3u
 
 * emitter return
-* about 30 ohm, with the 2.6 ohm choke 0.13 to 0.15 V at the trim. less lets the current run away
-* at the strong vtune end, where the tank's q is about 1.4 times that at the trim point
-xre e emit gnd rppd w=20u l=2.1u b=0
+* about 18 ohm, 20 ohm with the choke. at 12 ohm the current ran away to about 10 mA and
+* 800 mVpp at every code from 12 up, and at 30 ohm code 31 gave only 4.9 mA at the weak end
+xre e emit gnd rppd w=20u l=1.1u b=0
 
 * tuning branch
 xcb1 coil gate cap_cmim w=81.6u l=81.6u

@@ -61,7 +61,9 @@ module trim_logic #(
             core      <= 1'b0;
             bit_index <= 3'd0;
             count     <= '0;
-            core_code <= '0;
+            // mid-scale, so the bias path already sits at the first trial's code when a
+            // search starts; its mirror takes over 100 ns to come up from code 0
+            core_code <= {2{5'b10000}};
             core_done <= '0;
             core_pass <= '0;
         end else begin

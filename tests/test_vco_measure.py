@@ -34,13 +34,13 @@ class Schedule:
         self.vdd = vdd
         self.pieces = []
 
-    def add(self, length, core, en=1, mark=0, mhz=2800.0, mvpp=0.0, tau=None, vce=1.0, ma=5.0, code=12, trimmed=1, vtune=1.1, passed=None):
+    def add(self, length, core, en=1, mark=0, mhz=2800.0, mvpp=0.0, tau=None, vce=1.0, ma=5.0, code=12, trimmed=1, vtune=1.1, passed=None, start=0):
         self.pieces.append(dict(length=length, core=core, en=en, mark=mark, mhz=mhz, mvpp=mvpp, tau=tau,
                                 vce=vce, ma=ma, code=code, trimmed=trimmed, vtune=vtune,
-                                passed=trimmed if passed is None else passed))
+                                passed=trimmed if passed is None else passed, start=start))
 
     def waves(self):
-        parts = {name: [] for name in ("time", "out", "mark", "sel", "en", "vtune", "vce_low", "vce_high", "idd",
+        parts = {name: [] for name in ("time", "out", "mark", "sel", "en", "start", "vtune", "vce_low", "vce_high", "idd",
                                        "done_a", "pass_a", "code0", "code1", "code2", "code3", "code4")}
         now, phase, started = 0.0, 0.0, None
         for piece in self.pieces:
@@ -57,6 +57,7 @@ class Schedule:
             phase = cycles[-1] + piece["mhz"] * 1e6 * STEP
             high, low = (piece["vce"], 0.9) if piece["core"] else (0.9, piece["vce"])
             values = {"time": t, "mark": piece["mark"], "sel": piece["core"] * self.vdd, "en": piece["en"] * self.vdd,
+                      "start": piece["start"] * self.vdd,
                       "vtune": piece["vtune"], "vce_low": low, "vce_high": high, "idd": piece["ma"] / 1e3,
                       "done_a": piece["trimmed"] * self.vdd, "pass_a": piece["passed"] * self.vdd}
             for bit in range(5):
@@ -76,25 +77,30 @@ SEARCHES = {
 
 def standard(order=(0, 1), t90=((20e-9, 25e-9), (30e-9, 35e-9)), amps=((520, 480), (610, 450)),
              vces=((1.2, 1.3), (1.25, 1.1)), idds=(5.0, 6.0), searches=SEARCHES, trial=100e-9):
-    """Searches at vtune 0.1 V with a read after each, then a start-up of each core at 1.1 V, as macro.sp runs them."""
+    """Searches at vtune 0.1 V, then a start-up of each core at 0.1 V and at 1.1 V, as macro.sp runs them.
+
+    Each search starts at the middle of a 2 ns start pulse, on the first trial's edge.
+    """
     schedule = Schedule()
     rates = {0: (2850.0, 2450.0), 1: (3100.0, 2700.0)}
     held = {core: searches[core][0][-1] for core in (0, 1)}
     for core in order:
         codes, trial_amps = searches[core]
-        first = t90[core][0] / np.log(10)
-        schedule.add(20e-9, core, en=0, code=0, trimmed=0, vtune=0.1)
+        schedule.add(19e-9, core, en=0, code=16, trimmed=0, vtune=0.1)
+        schedule.add(1e-9, core, en=0, code=16, trimmed=0, vtune=0.1, start=1)
+        schedule.add(1e-9, core, mvpp=trial_amps[0], code=codes[0], trimmed=0, vtune=0.1, start=1)
         for index, (code, mvpp) in enumerate(zip(codes, trial_amps)):
-            schedule.add(trial, core, mvpp=mvpp, tau=first if index == 0 else None, code=code, trimmed=0, vtune=0.1)
+            length = trial - 1e-9 if index == 0 else trial
+            schedule.add(length, core, mvpp=mvpp, code=code, trimmed=0, vtune=0.1)
         schedule.add(3e-9, core, mvpp=amps[core][0], code=held[core], vtune=0.1)
-        schedule.add(6e-9, core, mark=1, mhz=rates[core][0], mvpp=amps[core][0], vce=vces[core][0], ma=idds[core],
-                     code=held[core], vtune=0.1)
-    for core in order:
-        second = t90[core][1] / np.log(10)
-        schedule.add(10e-9, core, en=0, mvpp=0, code=held[core], vtune=1.1)
-        schedule.add(100e-9, core, mhz=rates[core][1], mvpp=amps[core][1], tau=second, code=held[core], vtune=1.1)
-        schedule.add(8e-9, core, mark=3, mhz=rates[core][1], mvpp=amps[core][1], tau=second, vce=vces[core][1],
-                     ma=idds[core], code=held[core], vtune=1.1)
+    for vtune, column, mark in ((0.1, 0, 1), (1.1, 1, 3)):
+        for core in order:
+            tau = t90[core][column] / np.log(10)
+            schedule.add(10e-9, core, en=0, mvpp=0, code=held[core], vtune=vtune)
+            schedule.add(100e-9, core, mhz=rates[core][column], mvpp=amps[core][column], tau=tau, code=held[core],
+                         vtune=vtune)
+            schedule.add(8e-9, core, mark=mark, mhz=rates[core][column], mvpp=amps[core][column], tau=tau,
+                         vce=vces[core][column], ma=idds[core], code=held[core], vtune=vtune)
     return schedule
 
 
@@ -173,13 +179,39 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(figures["amp_low_below_mvpp"], 440, delta=2)
         self.assertAlmostEqual(figures["t90_max_ns"], 25, delta=0.75)
 
-    def test_passing_zero_is_no_search(self):
+    def test_code_change_outside_a_search(self):
         schedule = standard()
         # a 1 ns zero where the code lines change from one held code to the other
         index = next(i for i, piece in enumerate(schedule.pieces) if piece["mark"] == 3)
         schedule.pieces.insert(index, dict(schedule.pieces[index - 1], length=1e-9, code=0))
         figures = self.measure(schedule)
         self.assertEqual((figures["code_low"], figures["code_high"]), (11, 14))
+
+    def test_pulse_middles(self):
+        time = np.arange(0, 50e-9, 0.1e-9)
+        line = ((time > 10e-9) & (time < 14e-9)) | ((time > 30e-9) & (time < 32e-9)) | (time > 45e-9)
+        found = vco_measure.pulse_middles(time, 1.2 * line, 0.6)
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0], 12e-9, delta=0.1e-9)
+        self.assertAlmostEqual(found[1], 31e-9, delta=0.1e-9)
+        inverted = vco_measure.pulse_middles(time, 1.2 * ~line, 0.6)
+        self.assertAlmostEqual(inverted[0], 22e-9, delta=0.1e-9)
+        self.assertEqual(vco_measure.pulse_middles(time, np.zeros(len(time)), 0.6), [])
+
+    def test_missing_start_fails(self):
+        schedule = standard()
+        for piece in schedule.pieces:
+            if piece["core"] == 1:
+                piece["start"] = 0
+        with self.assertRaises(vco_measure.MeasureError):
+            self.measure(schedule)
+
+    def test_two_searches_for_one_core_fail(self):
+        schedule = standard()
+        for piece in schedule.pieces:
+            piece["core"] = 0
+        with self.assertRaises(vco_measure.MeasureError):
+            self.measure(schedule)
 
     def test_search_without_done_fails(self):
         schedule = standard()

@@ -1,8 +1,9 @@
 """Figures of the macro and pushing benches, from the raw files that their decks write.
 
-The deck marks its windows on the vector mark: 1 for a measurement after a search, 3 for one at the
-end of a start-up from off. The searches' trials are found from the code lines and done.
-sel, en and the logic lines are read against half the largest en level.
+The deck marks its windows on the vector mark: 1 at the end of a start-up at vtune 0.1 V, 3 at the end
+of one at 1.1 V. Each search starts at the middle of a pulse on start, which the deck centres on a
+clock edge, and ends where done rises. sel, en, start and the logic lines are read against half the
+largest en level.
 """
 
 import sys
@@ -105,21 +106,16 @@ def last_edge_before(time, signal, threshold, moment):
     return float(edges[-1])
 
 
-def search_start(time, code, start, end, rest=5e-9):
-    """Where code leaves 0 in [start, end] after resting at 0 for at least rest; None if it never does.
-
-    The rest keeps a passing 0 between two held codes, while the code bits change one by one, from
-    counting as the start of a search.
-    """
-    keep = (time >= start) & (time <= end)
-    t, held = time[keep], code[keep]
-    zero = held == 0
-    for index in np.flatnonzero(zero[:-1] & ~zero[1:]):
-        before = np.flatnonzero(~zero[: index + 1])
-        since = t[before[-1] + 1] if len(before) else t[0]
-        if t[index] - since >= rest:
-            return t[index + 1]
-    return None
+def pulse_middles(time, signal, level):
+    """Middle of each pulse of signal above level; a pulse still high at the end is no pulse."""
+    rises = rising(time, signal, level)
+    falls = rising(time, -signal, -level)
+    middles = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            middles.append(0.5 * (rise + later[0]))
+    return middles
 
 
 def trials(time, code, done, logic, first, end, count=6):
@@ -152,23 +148,20 @@ def macro(waves):
         raise MeasureError("en never rises")
     code = sum((bit > logic).astype(int) << index for index, bit in enumerate(bits))
 
-    # one search for each core, in the slots that sel gives
-    high = (sel > logic).astype(int)
-    bounds = [0, *(np.flatnonzero(np.diff(high)) + 1), len(time)]
+    # one search for each core, from each start pulse
+    (start_line,) = need(waves, "start")
     searches = {}
-    for first, last in zip(bounds[:-1], bounds[1:]):
-        core = int(high[first])
-        begin = search_start(time, code, time[first], time[last - 1])
-        if begin is None:
-            continue
+    for begin in pulse_middles(time, start_line, logic):
+        core = int(level_at(time, sel, begin) > logic)
         if core in searches:
             raise MeasureError(f"two searches for the {('low', 'high')[core]} core")
-        searches[core] = trials(time, code, done, logic, begin, time[last - 1])
+        moved = np.flatnonzero((time > begin) & ((sel > logic) != bool(core)))
+        searches[core] = trials(time, code, done, logic, begin, time[moved[0] - 1] if len(moved) else time[-1])
     for core, name in ((0, "low"), (1, "high")):
         if core not in searches:
             raise MeasureError(f"no search for the {name} core")
 
-    # read windows: 1 after a search, 3 at the end of a start-up
+    # read windows, each at the end of a start-up
     cores = {0: [], 1: []}
     for start, end in windows(time, mark, 1) + windows(time, mark, 3):
         middle = 0.5 * (start + end)
@@ -187,13 +180,9 @@ def macro(waves):
         if not cores[core]:
             raise MeasureError(f"no measurement window for the {name} core")
 
-    # start-ups: each search's first trial, and each window 3
+    # start-ups, in the order of their windows
     starts = {0: [], 1: []}
-    for core in (0, 1):
-        start, end, _ = searches[core][0]
-        edge = last_edge_before(time, en, logic, start)
-        starts[core].append(settle_time(time, out, edge, start, end))
-    for start, end in windows(time, mark, 3):
+    for start, end in sorted(windows(time, mark, 1) + windows(time, mark, 3)):
         core = int(level_at(time, sel, 0.5 * (start + end)) > logic)
         edge = last_edge_before(time, en, logic, start)
         starts[core].append(settle_time(time, out, edge, start, end))

@@ -135,8 +135,8 @@ module trim_logic_tb;
             end
         end
         apply_reset();
-        check_outputs("after reset low", 1'b0, 0, 1'b0, 1'b0);
-        check_outputs("after reset high", 1'b1, 0, 1'b0, 1'b0);
+        check_outputs("after reset low", 1'b0, 16, 1'b0, 1'b0);
+        check_outputs("after reset high", 1'b1, 16, 1'b0, 1'b0);
 
         // every threshold position on both cores
         for (int core = 0; core < 2; core++) begin
@@ -166,7 +166,7 @@ module trim_logic_tb;
         threshold[1] = NEVER;
         search("high then low, high", 1'b1);
         check_outputs("high then low, high alone", 1'b1, 31, 1'b1, 1'b0);
-        check_outputs("high then low, low untouched", 1'b0, 0, 1'b0, 1'b0);
+        check_outputs("high then low, low untouched", 1'b0, 16, 1'b0, 1'b0);
         search("high then low, low", 1'b0);
         check_outputs("high then low, low", 1'b0, 22, 1'b1, 1'b1);
         check_outputs("high then low, high", 1'b1, 31, 1'b1, 1'b0);
@@ -236,15 +236,15 @@ module trim_logic_tb;
         repeat (SEARCH_CYCLES / 2) @(negedge clk);
         #2 rst_n = 1'b0;
         #1;
-        check("reset mid-search, code", code, 0);
+        check("reset mid-search, code", code, 16);
         check("reset mid-search, done", done, 0);
         sel = 1'b1;
         #1;
-        check("reset mid-search, other core code", code, 0);
+        check("reset mid-search, other core code", code, 16);
         check("reset mid-search, other core done", done, 0);
         @(negedge clk) rst_n = 1'b1;
-        check_outputs("after reset mid-search, low", 1'b0, 0, 1'b0, 1'b0);
-        check_outputs("after reset mid-search, high", 1'b1, 0, 1'b0, 1'b0);
+        check_outputs("after reset mid-search, low", 1'b0, 16, 1'b0, 1'b0);
+        check_outputs("after reset mid-search, high", 1'b1, 16, 1'b0, 1'b0);
 
         // a search still runs after that reset
         set_threshold_between(0, 16);
