@@ -10,7 +10,7 @@ CROSSINGS := ss_cold_low_bcs,ss_hot_low_wcs,ss_hot_low_bcs,ff_hot_low_bcs,ff_hot
 BENCH ?= core
 
 # drawn cells, each from its own KLayout script
-LAYOUT_CELLS := band_switch bias_dac vco_core_low
+LAYOUT_CELLS := band_switch bias_dac vco_core_low vco_core_high
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 include mk/logic.mk

@@ -36,6 +36,9 @@ cfix vfix 0 40p
 
 .control
 set num_threads=1
+* the extracted cores take two to three times the time points of their schematics, and 1e-3
+* moves the frequency by under 0.2%
+option reltol=1e-3
 * the high core at 0.1 V starts within 60 ns at slow_cold, and the frequency then holds to 1 MHz
 tran 5p 80n
 meas tran col_mid avg v(col) from=65n to=80n

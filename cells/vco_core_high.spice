@@ -42,10 +42,4 @@ xrg gate vtune gnd rppd w=1u l=19.7u b=0
 * base bypass
 xcb base gnd cap_cmim w=51.6u l=51.6u
 
-* wire estimate
-cw_col col gnd 20f
-cw_e e gnd 10f
-cw_gate gate gnd 15f
-cw_sd sd gnd 15f
-cw_base base gnd 10f
 .ends vco_core_high
