@@ -7,7 +7,7 @@ rtank tank coil {2*3.14159265*2.8e9*ltank/10}
 lemit emit choke_emit 1.5n
 remit choke_emit 0 {2*3.14159265*2.8e9*1.5n/10}
 
-* follower of ef_buffer as the collector's load, on its share of the sink
+* follower of ef_buffer as the collector's load, with the sink's 1.3 mA
 xcouple col follower_base cap_cmim w=18.3u l=18.3u
 xfollower_bias follower_base vdd 0 rppd w=0.5u l=10u b=0
 xfollower vdd follower_base out 0 npn13G2 Nx=10
@@ -16,8 +16,8 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 
 * base bias
 * A replica of a tenth of the core on a matched return takes 0.4 mA from 1 ns and feeds the
-* base through 200 ohm, so the core runs near 0.1 mA an emitter, the trimmed density, at
-* every corner. The frequency moves with the bias, so it stays fixed here.
+* base through 200 ohm, which biases the core near 0.1 mA an emitter, the trimmed density, at
+* every corner. The frequency moves with the bias, so the bias is held fixed.
 ibias vdd bias pulse(0 0.4m 1n 0.2n)
 xreplica bias bias replica_emitter 0 npn13G2 Nx=4
 xreplica_return replica_emitter replica_choke 0 rppd w=2u l=2.1u b=0
@@ -36,8 +36,8 @@ cfix vfix 0 40p
 
 .control
 set num_threads=1
-* the extracted cores take two to three times the time points of their schematics, and 1e-3
-* moves the frequency by under 0.2%
+* 1e-3 takes the extracted high core from about 35000 to 21000 time points and moves the
+* frequency by under 0.2%
 option reltol=1e-3
 * the high core at 0.1 V starts within 60 ns at slow_cold, and the frequency then holds to 1 MHz
 tran 5p 80n
