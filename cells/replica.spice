@@ -14,11 +14,6 @@ xdiode idac idac diode_shield vcc sg13_lv_pmos w=1680u l=0.35u ng=84 as=325.2p a
 xoutput_top output_shield idac vcc vcc sg13_lv_pmos w=280u l=0.35u ng=28 as=56.2p ad=53.2p ps=311.24u pd=290.64u m=6
 xoutput vbias idac output_shield vcc sg13_lv_pmos w=1680u l=0.35u ng=84 as=325.2p ad=319.2p ps=1752.5u pd=1711.9u m=6
 
-* code 0 bleed
-* About 1 uA keeps the mirror on at code 0, so the first trial of a search starts from a
-* biased gate instead of slewing it from vcc.
-xbleed idac gnd gnd rhigh w=0.5u l=250u b=0
-
 * core replica
 * A tenth of the core's 40 emitters on ten times its 12 ohm emitter return, so the core
 * carries ten times the replica's current. Change the emitter count or the return here.

@@ -94,8 +94,11 @@ base. en acts on band_switch alone, so bias_dac and the replica stay biased whil
 off, and a start-up waits only for the selected base to charge from the replica's mirror output.
 The emitter returns to ground and the collector to vcc through chokes, so no tail device needs
 headroom at cold. The replica runs four emitters, a tenth of the core's 40, and the base
-voltage that it makes sets the core's DC current. The emitter return
-holds the average current near that value while the oscillation builds.
+voltage that it makes sets the core's DC current. The emitter return holds the average current
+near that value while the oscillation builds. It is about 18 ohm of rppd, 20 ohm with the choke,
+while the replica copies 12 ohm, so the core runs below ten times the replica's current. A
+smaller return let the current run away once the core oscillated, and a larger one left the DAC
+too little range at slow_cold (see the design failures).
 
 The varactor's gate faces the coil through the coil-side block and sits at vtune through an
 rppd. Its source and drain face the base through the base-side block and sit at vfix, 0.2 V
@@ -112,8 +115,10 @@ oscillates, so the search ends on the highest code below the threshold. The logi
 one code more and compares once more. The held code is the lowest one whose amplitude clears the
 threshold, and pass says whether that last comparison cleared it. A search that ends on 31 holds
 31 and compares it as it is. Each trial lasts WAIT_CYCLES + 2 clock periods (8 at the default of
-6, 80 ns at 100 MHz). code, done and pass each follow sel, and a search clears the done and pass
-of its own core at its start. The tester reads both codes after done and can load either through
+6, 80 ns at 100 MHz). Both codes reset to 16, the first trial's code, because the replica
+mirror's gate takes over 100 ns to come up from code 0, which would spoil the first comparison.
+code, done and pass each follow sel, and a search clears the done and pass of its own core at
+its start. The tester reads both codes after done and can load either through
 code_in with load, which clears that core's done and pass.
 
 The detector's offset is set by the idle replica's base sitting a fraction of a Vbe above the
@@ -180,20 +185,28 @@ Benches
 
 Benches are plain ngspice decks in ``benches/``, with the signoff configuration in
 ``signoff/samtrimvco.toml``. The whole-macro bench ``macro`` searches the low core and then the
-high core at vtune 0.1 V from the operating point, with the logic in d_cosim. The first trial of
-each search is also its start-up at vtune 0.1 V. After each search the held code is read at
-vtune 0.1 V. vtune then moves to 1.1 V with both cores off, and after 250 ns each core is enabled
-in turn, which gives its start-up at vtune 1.1 V and, at the end of it, the read at 1.1 V.
-``benches/post/vco_measure.py`` prints cores_trimmed, the band edges, overlap_mhz, t90_max_ns
-and each start-up's t90, amp_min_mvpp, vce_peak_v, idd_ma, both codes, the amplitude at the held
-code and one below it from the search's own trials, and the CPU time.
+high core at vtune 0.1 V from the operating point, with the logic in d_cosim. After both searches
+each core is started from off at its held code at vtune 0.1 V, then vtune moves to 1.1 V with
+both cores off, and after 400 ns (five time constants of the low core's gate) each core is
+started again. Each start-up gives its t90 and ends in a read window. The first trial of a
+search is not used as the start-up, because its code of 16 lies below the onset of oscillation
+at some corners. ``benches/post/vco_measure.py`` finds each search from the bench's start pulse
+and prints cores_trimmed, the band edges, overlap_mhz, t90_max_ns and each start-up's t90,
+amp_min_mvpp, vce_peak_v, idd_ma, both codes, the amplitude at the held code and one below it
+from the search's own trials, and the CPU time. The deck runs at reltol 1e-3, because the kit's
+RF varactor model halves the time step at the global 1e-4.
 
-The bench ``pushing`` holds each core at code 31 at vtune 0.6 V in runs of their own, at the
-corner's supply and 60 mV from it within 1.08 to 1.32 V, each from its own operating point, with
-the time step held under 1.5 ps, and a null run on the high core at one supply with the enable
-moved by 137 ps. It fails where code 31 gives less than 400 mVpp. ``phase_noise`` gives a
-Leeson estimate for each core at code 31 and vtune 0.6 V, from the idle tank's loaded Q and the
-noise factor from .noise.
+The bench ``pushing`` holds each core at the code that the macro bench holds at that corner, at
+vtune 0.6 V in runs of their own, at the corner's supply and 60 mV from it within 1.08 to 1.32 V,
+each from its own operating point, with the time step held under 1.5 ps, and a null run on the
+high core at one supply with the enable moved by 137 ps. It fails under 400 mVpp.
+``phase_noise`` gives a Leeson estimate for each core at code 31 and vtune 0.6 V, from the idle
+tank's loaded Q and the noise factor from .noise.
+
+Parallel kit devices of one size (the RF varactor cells, the DAC's units and shields of a bit,
+the replica's output pairs) are one instance with m. ngspice then evaluates each group once, and
+the kit scales its mismatch as the sum of that many devices. The project's own subcircuits are
+never given m.
 
 Block benches for the cores, the varactor, the DAC with the replica and the band switch, the
 detector with the comparator, ef_buffer, ref_bias and the logic's cosimulation sit beside them as

@@ -118,8 +118,18 @@ Bit switch above the shields
 Bias settles slower than a trial
    After a code step the core current settles to 1% in 80 to 107 ns over the corners (dac bench,
    code 15 to 16), against a trial of 80 ns at WAIT_CYCLES 6. About 9800 um2 of PMOS gate in the
-   replica mirror is driven from the DAC's 68 uA. At the comparator's decision the current is
-   within a few percent, which moves the amplitude by less than the threshold's own spread.
+   replica mirror is driven from the DAC's 68 uA. Mirror devices of 0.35 um instead of 0.5 um
+   halve that gate, and the same step then settles in 71.5 ns at tt (dac bench). Devices of
+   0.25 um settled no faster, which points at the DAC's own iref node, and moved the core current
+   by 2.6% over the supply range.
+
+Bias path off at the first trial
+   The search started from code 0, where the replica mirror carries no current, so the first
+   trials slewed about 130 pF of gate from vcc. In a macro run at tt the core drew nothing through
+   the trials at codes 16 and 24 and only reached its current at code 28, about 200 ns into the
+   search, so the first decisions were made on an unbiased core. Both codes now reset to 16, the
+   first trial's code, and the bias path sits there from the operating point. A bleed of 1 uA at
+   the mirror's input helped less and cost 0.35% of supply sensitivity, so it was removed.
 
 Wide follower sink loads out
    A 260 um NMOS sink under the follower added about 160 fF at out and cut the gain at tt to
@@ -165,12 +175,28 @@ Macro time step at high codes
 
 Macro run does not finish
    With the cores as built, the whole-macro bench did not finish in 60 minutes of wall time
-   (about 50 CPU-minutes) at tt, slow_cold, fast_hot or their 1.32 V cases. A trial run of the
-   same deck took 60 to 70 CPU-seconds for each 100 ns at low codes, about 1.5 times the cost with
-   the varactor in the default model, and about six times as long once the search reached high
-   codes. The schedule was cut from 1.67 to 1.38 us and the clock now runs only during the
-   searches, but no run has finished since. The bench's limit is 20 minutes, and its rows stand
-   open.
+   (about 50 CPU-minutes) at tt, slow_cold, fast_hot or their 1.32 V cases. The kit's RF variant
+   of sg13_lv_nmos is a non-quasi-static PSP model, and 50 instances of it dominated each time
+   point. Over the first 555 ns at tt, one instance with m in each core halved the CPU time, and
+   reltol 1e-3 in the macro deck halved the time points again (437 against 1600 or more CPU-s),
+   moving the held code's frequency by 0.07% and its swing by 0.2%. The DAC's units and the
+   replica's outputs were grouped the same way. A whole run now takes 960 to 1050 CPU-s, three
+   times the plan's 6 CPU-minutes, and the bench's limit is 30 minutes.
+
+Emitter return against the DAC's range
+   With about 30 ohm of emitter return and a replica that copies 12 ohm, code 31 gave the core
+   only 4.9 mA at vtune 0.1 V at tt, the low core first oscillated at code 24 (381 mVpp) and the
+   search held code 29 to 31 (core bench and macro runs at tt). At 12 ohm the current ran away to
+   about 10 mA once the core oscillated, with about 800 mVpp at every code from 12 up. At 20 ohm
+   slow_cold holds codes 22 and 28 with 462 and 472 mVpp, but at tt and fast_hot the onset is
+   hard: code 16 does not oscillate and code 17 gives 600 and 870 mVpp. At fast_hot that swing
+   takes vce to 1.60 V and the supply current to 12.1 mA. The two ends cannot both be met within
+   the plan's 0.06 to 0.10 V of emitter drop, and a stiffer current source behind the emitter
+   choke is the change that would remove the trade-off.
+
+dac bench emitter choke
+   The dac bench gave each core a 12 nH emitter choke of 21 ohm, against the top level's 1.5 nH
+   of 2.6 ohm, so its core currents read low. The bench now uses the top level's choke.
 
 Phase-noise bench on the new cores
    At code 16 the low core had not settled into oscillation within 200 ns at tt, so the deck's
@@ -202,3 +228,24 @@ Extracted cells cost CPU time
    fingers on the bit switches, the extracted cells raised a macro run's CPU time by 71%. Wider
    fingers of the same total width (steering pair on-resistance 47.5 against 46.9 ohm at tt)
    bring it to 45%.
+
+MIM capacitors above the kit's largest
+   The coil-side block of the low core and the hold capacitor exceed the kit's 5625 um2 for one
+   MIM (MIM.g). They are drawn as equal parallel units on one Metal5 plate, which LVS accepts
+   against the one schematic instance.
+
+Via ends on the base strip
+   Vias placed 0.01 um from every edge of the 0.22 um Metal2 base strip broke the end rules
+   M2.c1, M3.c1 and V2.c1 at the strip's ends. The margin is now 0.06 um along the strip.
+
+Core bench window and bias
+   The drawn cores' bench first read its frequency over 30 to 40 ns, before it had settled (2488
+   against 2413 MHz), and at 0.6 mA of bias the low core read 2604 MHz at fast_hot. The bias is
+   0.4 mA into the replica, about 0.1 mA an emitter in the core, and the window is 65 to 80 ns.
+
+Extracted RF varactor cells
+   Magic writes one RF instance for each finger of the drawn varactor, and each instance carries
+   the model's fixed gate resistance, so the extracted core has a quarter of the schematic's gate
+   resistance. Together with about 170 fF of gate to source-drain wiring, this puts the extracted
+   high core 4.8 to 5.7% below its schematic (3028 MHz at slow_cold, core_edge bench) and doubles
+   its swing at a fixed bias.

@@ -175,10 +175,10 @@ rect("m5", 45.0, 14.0, 51.0, 19.0)
 stack(100.0, 14.0, 146.0, 19.0, 5, 6)
 rect("tm1", 146.0, 14.0, 153.0, 19.0)
 
-# emitter return, about 30 ohm, and the emit port on the bottom edge
-place("rppd", {"w": "20u", "l": "2.1u", "b": "0"}, 62.0, 8.0)
-rect("m1", 62.0, 10.2, 82.0, 15.0)
-stack(62.0, 11.2, 82.0, 15.0, 1, 4)
+# emitter return, about 18 ohm, and the emit port on the bottom edge
+place("rppd", {"w": "20u", "l": "1.1u", "b": "0"}, 62.0, 8.0)
+rect("m1", 62.0, 9.2, 82.0, 15.0)
+stack(62.0, 10.2, 82.0, 15.0, 1, 4)
 rect("m1", 62.0, 4.0, 82.0, 7.9)
 stack(62.0, 4.0, 82.0, 7.2, 1, 7)
 rect("tm2", 62.0, 0.0, 82.0, 4.0)
