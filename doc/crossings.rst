@@ -59,7 +59,9 @@ Bias path
 ---------
 
 dac bench with a stand-in of the 40-emitter core (four npn13G2 with ten emitters, 4 pF of
-cap_cmim on the base, 12 ohm of emitter return, no tank), run before the cores were merged.
+cap_cmim on the base, 12 ohm of emitter return, no tank), run before the cores were merged. The
+figures predate the replica's 0.35 um mirror devices and the cores' 18 ohm emitter return, and
+have not been run again since.
 
 .. list-table::
    :header-rows: 1
@@ -198,5 +200,6 @@ crossings, where the follower no longer clips the bottom of the swing. This is o
 Not run
 -------
 
-The core, varactor and ref_bias benches have not been run at the crossings with the cores as
-built, and the macro has not been run at any crossing. The corners are therefore not closed.
+The core, varactor, ref_bias and drawn-core benches have not been run at the crossings with the
+cores as built, the dac bench has not been run again on the current replica, and the macro has
+not been run at any crossing. The corners are therefore not closed.

@@ -338,3 +338,100 @@ fault below.
        trim point, and the tuning port's pole is stated instead. Adding the tuning port's noise
        to the phase-noise estimate is open.
      - varactor bench, tuning port time constant.
+
+Review of the third plan
+------------------------
+
+The bias-path and bench changes of the third cut were reviewed by reading and hand calculation
+against the specification and the changed plan alone: codes that reset to 16, a 20 ohm emitter
+return against a replica that copies 12 ohm, 0.35 um replica mirror devices, start-ups at the
+held code in the macro bench, grouped parallel devices, and held codes in the pushing bench.
+Every figure in the table is the review's own estimate. None of the faults has been fixed yet,
+so the last column gives the run that shows each case or says that none does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix proposed
+     - Test or run
+   * - F1
+     - high
+     - Where the first trial's code of 16 lies below the onset of oscillation, the first
+       comparison reads below whatever the lowest clearing code is, so the MSB is kept and the
+       search cannot hold a code under 17.
+     - Show the onset code at each corner beside the held code, and add a macro case at a
+       corner whose lowest clearing code is under 16.
+     - macro at tt and fast_hot holds 17 on the low core with the trial at 16 silent
+       (0.03 and 0.20 mVpp); whether a lower code would clear is not run.
+   * - F2
+     - high
+     - A tester load of code 0 or 1 followed by start makes the first trials slew the mirror's
+       gate from vcc (about 160 ns), so the comparisons at 16 and 24 read below and the search
+       holds about 25 whatever the threshold code.
+     - Open every search with a settle phase at code 16, longer than the slew at the slowest
+       corner, or keep a pedestal current in the mirror.
+     - not run (no cosimulation case loads 0 before a start).
+   * - F3
+     - medium
+     - After a tester load of 31 the first comparison follows a 15-code step down, which the
+       peak detector follows only through its bleed, so a slow bleed drops the MSB wrongly.
+     - The settle phase of F2, and a detector case that steps 31 to 16 near the threshold.
+     - not run.
+   * - F4
+     - medium
+     - Below about code 8 the mirror's time constant reaches the trial's wait, so each reading
+       still carries the previous code and pass can clear on a part that trims.
+     - Keep the lowest clearing code at or above about 8 everywhere, or a pedestal current.
+     - held codes 17 to 28 over the corners (macro); mismatch and crossings not checked.
+   * - F5
+     - medium
+     - A replica that copies 12 ohm against the core's 20 ohm makes the core current at a fixed
+       code move about 4.5% from -40 to 105 C and compresses the DAC's transfer.
+     - Copy the core exactly (four emitters on about 200 ohm). At the same core current the base
+       voltage, and so the slow_cold headroom, stays the same; the mirror ratio or the DAC unit
+       then keeps today's full scale.
+     - not run; listed as replica_core_return.
+   * - F6
+     - medium
+     - The high core's start at vtune 0.1 V follows only about 130 ns off, which leaves the hold
+       and follower nodes short of their off values, and each start also waits for the DAC to
+       move from the other core's code.
+     - Hold each core off for five time constants of its slowest node, with sel already set.
+     - not run.
+   * - F7
+     - medium
+     - The pushing bench's table of held codes is copied from macro runs and can go stale, and a
+       die trimmed elsewhere can hold a higher code than the table.
+     - Run pushing at the table code and at code 31, judge the worse, and generate the table.
+     - not run.
+   * - F8
+     - low
+     - 0.35 um mirror devices raise the output conductance against a 2% supply budget.
+     - Record the replica current at codes 16 and 31 at both supplies at slow_cold and fast_hot.
+     - dac bench, held code 17: 1.80% at tt and 2.70% at slow_cold.
+   * - F9
+     - low
+     - That the kit scales mismatch with m is not shown, and the grouped DAC draws a different
+       sample from the extracted units.
+     - Compare one m=16 instance with 16 separate ones over a few seeds.
+     - not run.
+   * - F10
+     - low
+     - reltol 1e-3 with a 20 ps ceiling could move the read frequencies by a few MHz.
+     - Bound the step in the read windows or record the difference once.
+     - over the low core's search at tt, 1e-3 against 1e-4 moved the held frequency by 0.07%
+       (about 2 MHz).
+   * - F11
+     - low
+     - Reset now leaves the selected core at code 16 if enabled before a search or load.
+     - Keep en low until done or load in the trim procedure.
+     - not run.
+   * - F12
+     - low
+     - A code within about 12% of onset grows too slowly to read as clearing inside a trial,
+       which pushes the held code up.
+     - Print the onset code per corner and require the held code to stay above it with margin.
+     - not run.

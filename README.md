@@ -22,69 +22,81 @@ at the crossings of the specification's ranges in `doc/crossings.rst`.
 
 ## Status
 
-This is the second cut, on the changed plan: an inversion-mode NMOS varactor in the kit's RF
-variant, 40-emitter cores, a bias path that stays on while both cores are off, a ground-referenced
-vfix, a detector offset that tracks VT, and a follower with a current sink. band_switch and
-bias_dac are drawn (DRC clean, LVS matched, simulated from extraction in their own
-configurations); the cores are not drawn yet. Every row that is not met, and every part not yet
-built, is in `signoff/pending`, which CI prints.
+This is the third cut. The whole-macro bench now runs inside its limit and trims both cores at
+every corner, but seven rows of the specification are missed: the start-up and the amplitude at
+vtune 0.1 V, the mismatch samples, the peak Vce at 1.32 V, the band's bottom and the overlap at
+fast_hot, and the pushing at fast_hot. Most of them come from one trade-off in the core's emitter
+return, which the design failures describe. All four cells that are to be drawn are drawn (DRC
+clean, LVS matched, simulated from extraction in their own configurations), but the macro still
+simulates their schematics. Every row that is not met, and every part not yet built, is in
+`signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure here is from the schematic. No macro row is measured on the cells as built: a run
-of the whole-macro bench did not finish in 60 minutes of wall time (about 50 CPU-minutes) at any
-of tt, slow_cold, fast_hot or their 1.32 V cases (`signoff sim` of the macro at those corners,
-started together on a loaded machine), against the plan's 6 CPU-minutes. The bench's limit is now
-20 minutes, so in CI those rows fail as not measured and stand in `signoff/pending`. The wall time
-of a clean-clone `.ci/run` on this revision has not been measured.
+The figures below are from the schematic, from one `signoff run signoff/samtrimvco.toml` of
+this revision on 8 cores (36.6 minutes for its spec check). The macro runs at 1.2, 1.08 and
+1.32 V at tt, slow_cold and fast_hot, and pushing at the codes that the macro holds there.
 
-| Row or figure | Limit | tt | Run |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| function (cores trimmed) | at least 2 | 2 | 2 | 2 |
+| band_bottom, MHz | at most 2600 | 2493.4 | 2415.8 | 2643.9 |
+| band_top, MHz | at least 3000 | 3201.5 | 3179.5 | 3325.7 |
+| overlap, MHz | at least 40 (stretch 80) | 155.9 | 180.6 | -4.0 |
+| startup, ns | at most 50 | 64.5 | 37.0 | 63.9 |
+| amplitude, mVpp | at least 400 | 333.3 | 470.8 | 672.1 |
+| vce_peak at 1.32 V, V | at most 1.5 | 1.533 | 1.452 | 1.604 |
+| supply_pushing, MHz/V | at most 40 | 8.0 | 29.5 | 48.2 |
+| current, mA | at most 11 (tt) | 10.53 | 10.81 | 12.01 |
+| phase_noise, dBc/Hz (stretch, Leeson estimate at code 31) | at most -110 | -114.0 | -89.1 | -116.2 |
+
+amplitude_mismatch reads 5.7 to 531.2 mVpp over its ten samples at tt, and six are under
+400 mVpp. In each of the six a start-up at vtune 0.1 V at the held code had not finished at the
+end of its 65 ns, although the search's own trial at that code cleared the threshold. The codes
+held over the samples are 17 on the low core and 17 to 20 on the high core.
+
+| Macro figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| supply pushing at vtune 0.6 V, code 31, MHz/V (low, high core) | at most 40 | 15.5, 12.1 | `signoff sim` pushing at tt |
-| null run of the pushing bench, MHz/V | under 2 | 2.29 | same run |
-| frequency at vtune 0.6 V, code 31, MHz (low, high core) | | 2643, 2967 | same run |
-| swing at out at vtune 0.6 V, code 31, mVpp (low, high core) | | 621, 499 | same run |
-| CPU time of the pushing bench, s | | 1436 | same run |
+| held codes, low and high core | 17, 19 | 25, 28 | 17, 17 |
+| low core band, MHz | 2493.4 to 2907.6 | 2415.8 to 2844.1 | 2643.9 to 2910.4 |
+| high core band, MHz | 2751.7 to 3201.5 | 2663.5 to 3179.5 | 2914.4 to 3325.7 |
+| low core, swing at the held code and one below in the search, mVpp | 593.7, 6.7 | 510.3, 480.1 | 873.0, 0.2 |
+| high core, same, mVpp | 527.9, 495.7 | 470.0, 457.1 | 857.8, 14.8 |
+| start-up at vtune 0.1 V, low and high core, ns | 56.3, 64.5 | 33.5, 37.0 | 41.0, 63.9 |
+| start-up at vtune 1.1 V, low and high core, ns | 29.8, 36.9 | 21.6, 26.1 | 24.8, 30.6 |
+| CPU time of one run, s | 889 | 1107 | 1093 |
 
-At slow_cold the low core gives only 368 mVpp at code 31 and vtune 0.6 V, and its two held runs
-read -44.7 MHz/V. At fast_hot the low core's two runs read about -17 MHz/V with 887 mVpp. Both
-come from a pushing run at those corners that was stopped after the low core's runs.
+The bracket shows the onset's character: at slow_cold the swing rises by 13 to 30 mVpp a code
+through the threshold, while at tt and fast_hot the low core's code 16 does not oscillate within
+a trial and code 17 gives 594 and 873 mVpp.
 
-Block figures, each from its own bench at the corner named (`signoff sim`):
+Block figures, each from its own bench at the corner named (`signoff sim`, schematic):
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| vfix, V | 0.200 | 0.216 | 0.183 | ref_bias, loaded by both cores |
-| vfix slope over 1.08 to 1.32 V, V/V | 0.008 | 0.012 | 0.008 | ref_bias |
-| follower gain at 480 mVpp | 0.830 | 0.705 | 0.834 | ef_buffer |
-| follower out DC level, V | 0.382 | 0.185 | 0.594 | ef_buffer |
-| follower current, mA | 1.31 | 1.15 | 1.40 | ef_buffer |
-| peak across any sg13_lv device in band_switch and ef_buffer, V | 1.33 | 1.22 | 1.45 | ef_buffer |
-| detector trip at out through the follower, mVpp | 496 | 455 | 499 | detector |
-| ref_bias, detector and comparator current, uA | 288 | 274 | 288 | detector |
-| steering pair on-resistance, ohm, extracted | 47.5 | 69.3 | 35.1 | steering (band_switch configuration) |
-| smallest DAC code step, uA, extracted | 4.57 | 4.33 | 4.79 | dac_steps (bias_dac configuration) |
+| core current at code 17 and 31, mA | 3.23, 5.55 | 2.94, 5.00 | | dac |
+| core current change at code 17 over 1.08 to 1.32 V, % | 1.80 | 2.70 | | dac |
+| replica PMOS headroom at code 31, V | 0.287 | 0.104 | | dac |
+| base charge from en to 90%, ns | 6.7 | 7.9 | | dac |
+| core current settling after code 15 to 16, to 1%, ns | 72.1 | 77.3 | | dac |
+| vfix, V | 0.200 | 0.216 | 0.183 | ref_bias, with the second cut |
+| follower gain at 480 mVpp | 0.830 | 0.705 | 0.834 | ef_buffer, with the first-cut cores |
+| detector trip at out through the follower, mVpp | 496 | 455 | 499 | detector, with the first-cut cores |
 
-The detector and follower figures were taken with the first-cut cores. The DAC and replica
-figures below come from the dac bench with a stand-in of the 40-emitter core (four npn13G2 with
-ten emitters on a 12 ohm return and 4 pF of base capacitance), before the cores as built were
-merged.
+| Drawn cell | Area, um2 | Extracted row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| band_switch | 1184.5 | steering on-resistance, ohm (at most 100) | 47.5 | 69.3 | 35.1 |
+| bias_dac | 5571.3 | smallest code step, uA (at least 2.5) | 4.57 | 4.33 | 4.79 |
+| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | | | 2586.9 worst |
+| vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | | 3022.3 worst | |
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| core current at code 15 and 31, mA | 4.08, 8.38 | 4.05, 8.21 | 4.11, 8.35 |
-| core current change at code 15 over 1.08 to 1.32 V, % | 1.30 | 1.61 | 1.19 |
-| replica PMOS headroom at code 31, V | 0.287 | 0.102 | 0.491 |
-| base charge from en to 90%, ns | 5.2 | 5.9 | 4.7 |
-
-| Drawn cell | Area, um2 | DRC | LVS |
-|---|---|---|---|
-| band_switch | 1184.5 (41.8 x 28.3 um) | clean | 18 devices, 9 ports matched |
-| bias_dac | 5571.3 (98.8 x 56.4 um) | clean | 71 devices, 8 ports matched |
-
-The drawn cells come from `signoff run` on `signoff/band_switch.toml` and
-`signoff/bias_dac.toml`, which ended SIGNOFF PASS on their extracted netlists at the three corners.
-Their pictures are `doc/layout_band_switch.png` and `doc/layout_bias_dac.png`.
+The drawn cells' figures come from `signoff run` on their own configurations, which ended
+SIGNOFF PASS on extracted capacitance at the three corners. The cores' rows run the core alone
+with an ideal coil and a fixed bias of about 0.1 mA an emitter (the core_edge bench). Their
+pictures are `doc/layout_*.png`. The bias_dac configuration also plants two faults from
+`tests/faults/` in a copy of the project: one unit of the DAC array drawn in the wrong bit, which
+LVS catches, and two code ports swapped in the subcircuit, which the smallest-step row catches. The wall time of a clean-clone `.ci/run` is given below once
+measured.
 
 ## Tools
 
@@ -104,5 +116,5 @@ Pass the tests (measurement scripts and the logic testbench):
     make test
 
 Block benches run one corner each, for example `make detector CORNER=slow_cold`, and
-`make crossings BENCH=dac` runs one bench at every crossing. `make layout` draws the two drawn
+`make crossings BENCH=dac` runs one bench at every crossing. `make layout` draws the four drawn
 cells into build/layout and `make layout-images` renews their pictures in doc/. CI is `.ci/run`.
