@@ -9,7 +9,7 @@ VDD_fast_hot := 1.32
 CROSSINGS := ss_cold_low_bcs,ss_hot_low_wcs,ss_hot_low_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_cold_high_bcs,ff_cold_high_wcs,ss_cold_high_wcs
 BENCH ?= core
 
-# drawn cells, each from its own KLayout script
+# drawn cells from the KLayout scripts in layout/, both cores from one
 LAYOUT_CELLS := band_switch bias_dac vco_core_low vco_core_high
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -27,6 +27,11 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	OUT=$@ $(KLAYOUT) -r $<
+
+# both cores come from one script
+build/layout/vco_core_%.gds: layout/vco_core.py
+	@mkdir -p build/layout
+	OUT=$@ CELL=vco_core_$* $(KLAYOUT) -r $<
 
 # pictures of the drawn cells in doc/
 layout-images: layout

@@ -2,7 +2,14 @@ import os
 
 import pya
 
-OUT = os.environ.get("OUT", "build/layout/vco_core_high.gds")
+# the two cores differ in their varactor count, their coil-side block and their gate resistor
+CORES = {
+    "vco_core_low": dict(height=203.5, coil_block=(63.2, 2, 2), array_x=139.0, rows=6, cells=24, gate_length=12.9),
+    "vco_core_high": dict(height=198.5, coil_block=(57.7, 1, 2), array_x=69.0, rows=7, cells=26, gate_length=19.7),
+}
+CELL = os.environ["CELL"]
+CORE = CORES[CELL]
+OUT = os.environ.get("OUT", f"build/layout/{CELL}.gds")
 
 LAYERS = {
     "activ": (1, 0), "cont": (6, 0), "psd": (14, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
@@ -18,7 +25,7 @@ CUTS = {1: ("via1", 0.19, 0.29, 0.06), 2: ("via2", 0.19, 0.29, 0.06), 3: ("via3"
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-top = layout.create_cell("vco_core_high")
+top = layout.create_cell(CELL)
 index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
 
@@ -110,7 +117,7 @@ def pin(layer, net, x0, y0, x1, y1):
 # with their bias resistors, and the hold capacitor.
 RING = 1.2
 WIDTH = 326.5
-HEIGHT = 198.5
+HEIGHT = CORE["height"]
 BOTTOM = 4.0
 TOP_ROW = 72.0
 
@@ -124,7 +131,7 @@ capacitor(7.0, BOTTOM, 40.8)
 capacitor(150.0, BOTTOM, 62.3)
 block_top = capacitor(225.0, BOTTOM, 36.5)[1]
 capacitor(271.0, BOTTOM, 51.6)
-coil_block_right = capacitor(7.0, TOP_ROW, 57.7, 1, 2)[0]
+coil_block_right = capacitor(7.0, TOP_ROW, *CORE["coil_block"])[0]
 hold_right = capacitor(200.0, TOP_ROW, 60.55, 2, 2)[0]
 
 # core devices
@@ -214,13 +221,13 @@ pin("tm2pin", "coil", 0.3, TOP_ROW + 8.0, 4.9, TOP_ROW + 14.0)
 # Each cell's source and drain strips rise to a Metal3 plate over its column, and its gate
 # ring drops through a column of vias to a Metal4 strap on the column's left. The guard rings
 # are joined on Metal1 across the gaps, with pSD filled between them.
-ARRAY_X = 69.0
+ARRAY_X = CORE["array_x"]
 ARRAY_Y = 74.0
 COLUMN_PITCH = 13.0
 ROW_PITCH = 6.3
 COLUMNS = 4
-ROWS = 7
-CELLS = 26
+ROWS = CORE["rows"]
+CELLS = CORE["cells"]
 array_right = ARRAY_X + (COLUMNS - 1) * COLUMN_PITCH + 12.28
 array_top = ARRAY_Y + (ROWS - 1) * ROW_PITCH + 5.52
 for slot in range(CELLS):
@@ -252,13 +259,14 @@ rect("m4", coil_block_right, 71.8, gate_x + 1.5, 73.4)
 rect("m5", coil_block_right - 0.2, 71.8, ARRAY_X - 0.4, 76.0)
 cuts(4, coil_block_right + 0.6, 71.8, ARRAY_X - 0.4, 73.4)
 
-# gate resistor, 5 kohm to vtune on the top edge
-place("rppd", {"w": "1u", "l": "19.7u", "b": "0"}, gate_x, 76.0)
+# gate resistor to vtune on the top edge
+gate_end = 76.0 + CORE["gate_length"] + 0.13
+place("rppd", {"w": "1u", "l": f"{CORE['gate_length']}u", "b": "0"}, gate_x, 76.0)
 rect("m1", gate_x, 72.0, gate_x + 1.0, 75.9)
 stack(gate_x, 72.0, gate_x + 1.0, 75.0, 1, 4)
-rect("m1", gate_x, 95.83, gate_x + 1.0, 98.3)
-stack(gate_x, 96.8, gate_x + 1.0, 98.3, 1, 3)
-rect("m3", gate_x, 98.3, gate_x + 1.0, HEIGHT)
+rect("m1", gate_x, gate_end, gate_x + 1.0, gate_end + 2.47)
+stack(gate_x, gate_end + 0.97, gate_x + 1.0, gate_end + 2.47, 1, 3)
+rect("m3", gate_x, gate_end + 2.47, gate_x + 1.0, HEIGHT)
 pin("m3pin", "vtune", gate_x, HEIGHT - 1.0, gate_x + 1.0, HEIGHT)
 
 # source and drain bar, the 12 ohm level resistor and the hold on top metal
