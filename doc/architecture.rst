@@ -212,3 +212,21 @@ Block benches for the cores, the varactor, the DAC with the replica and the band
 detector with the comparator, ef_buffer, ref_bias and the logic's cosimulation sit beside them as
 make targets. ``make crossings BENCH=NAME`` runs one bench at the crossings listed in
 ``crossings/crossings.toml``.
+
+Layout
+------
+
+band_switch, bias_dac and both cores are drawn by KLayout scripts in ``layout/`` from the kit's
+PCells, with every port labelled on metal at the cell edge. band_switch places its steering pair
+side by side in one orientation. bias_dac is a common-centroid array of unit devices with dummies
+round it and the reference units inside. Both cores come from one script with a table of their
+differences (varactor count, coil-side block, gate resistor). Each core holds a bottom row with
+the divider, the four npn13G2 devices and the emitter return, the base-side block and the base
+bypass, and a top row with the coil-side block, the RF varactor cells in four columns with their
+bias resistors, and the hold capacitor. The coil and choke ports are on TopMetal2 at the left and
+bottom edges. MIM capacitors above the kit's largest single device are drawn as equal units on
+one plate.
+
+Each drawn cell has a configuration of its own with one row on a short bench, simulated from
+its extracted netlist (capacitance only). The whole-macro configuration still simulates the
+schematics, because the extracted cores hold one RF varactor instance for each finger.

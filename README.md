@@ -33,9 +33,12 @@ simulates their schematics. Every row that is not met, and every part not yet bu
 
 ## Results
 
-The figures below are from the schematic, from one `signoff run signoff/samtrimvco.toml` of
-this revision on 8 cores (36.6 minutes for its spec check). The macro runs at 1.2, 1.08 and
-1.32 V at tt, slow_cold and fast_hot, and pushing at the codes that the macro holds there.
+The figures below are from the schematic, from the clean-clone CI run (`.ci/run` on commit
+3785e9f with an empty HOME on 8 cores), whose row values equal those of an earlier
+`signoff run signoff/samtrimvco.toml` of the same cells. The macro runs at 1.2, 1.08 and 1.32 V
+at tt, slow_cold and fast_hot, and pushing at the codes that the macro holds there. That CI run
+took 2405 s of wall time against the aim of 30 minutes, 2139 s of it in the models
+configuration, whose 17 macro runs and three pushing runs set it.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -95,8 +98,7 @@ SIGNOFF PASS on extracted capacitance at the three corners. The cores' rows run 
 with an ideal coil and a fixed bias of about 0.1 mA an emitter (the core_edge bench). Their
 pictures are `doc/layout_*.png`. The bias_dac configuration also plants two faults from
 `tests/faults/` in a copy of the project: one unit of the DAC array drawn in the wrong bit, which
-LVS catches, and two code ports swapped in the subcircuit, which the smallest-step row catches. The wall time of a clean-clone `.ci/run` is given below once
-measured.
+LVS catches, and two code ports swapped in the subcircuit, which the smallest-step row catches.
 
 ## Tools
 
