@@ -60,8 +60,7 @@ Bias path
 
 dac bench with a stand-in of the 40-emitter core (four npn13G2 with ten emitters, 4 pF of
 cap_cmim on the base, 12 ohm of emitter return, no tank), run before the cores were merged. The
-figures predate the replica's 0.35 um mirror devices and the cores' 18 ohm emitter return, and
-have not been run again since.
+figures predate the replica's 0.35 um mirror devices and the cores' 18 ohm emitter return.
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +97,71 @@ have not been run again since.
 The headroom at ff, -40 C and 1.08 V is 2 mV under the 0.10 V budget. That combination is
 inside the specification's ranges and is listed as open. The dac bench was not run at the other
 five crossings.
+
+The same bench on the cores and replica as built (18 ohm emitter return, 0.35 um mirror
+devices, codes reset to 16), at all eight crossings (``make crossings BENCH=dac``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low_bcs
+     - ss_hot_low_wcs
+     - ss_hot_low_bcs
+     - ff_hot_low_bcs
+     - ff_hot_low_wcs
+     - ff_cold_high_bcs
+     - ff_cold_high_wcs
+     - ss_cold_high_wcs
+   * - core current at code 17 and 31, mA
+     - 2.94, 5.00
+     - 3.29, 5.64
+     - 3.35, 5.70
+     - 3.46, 5.89
+     - 3.40, 5.83
+     - 3.12, 5.38
+     - 3.14, 5.44
+     - 3.02, 5.24
+   * - core current change at code 17, 1.08 to 1.32 V, %
+     - 2.57
+     - 1.46
+     - 1.50
+     - 1.37
+     - 1.35
+     - 2.36
+     - 2.50
+     - 2.70
+   * - PMOS headroom at code 31 at 1.08 V, V
+     - 0.132
+     - 0.221
+     - 0.257
+     - 0.252
+     - 0.216
+     - 0.127
+     - 0.099
+     - 0.104
+   * - base charge, en to 90%, ns
+     - 6.4
+     - 8.5
+     - 7.2
+     - 5.7
+     - 6.9
+     - 5.4
+     - 6.7
+     - 8.0
+   * - settling to 1% after code 15 to 16, ns
+     - 76.0
+     - 79.2
+     - 78.1
+     - 57.2
+     - 58.2
+     - 66.0
+     - 67.3
+     - 76.7
+
+The headroom at ff, -40 C and 1.08 V with wcs passives is 0.099 V, still under the 0.10 V
+budget, and the supply change at code 17 exceeds 2% at the four -40 C crossings (2.36 to
+2.70%). Both are listed as open.
 
 Follower
 --------
