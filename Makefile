@@ -15,8 +15,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 include mk/logic.mk
 
-.PHONY: all build layout layout-images macro test test-measure signoff pending clean crossings \
-	core dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor
+.PHONY: all build layout layout-images macro test test-measure signoff pending clean crossings crossings-drawn \
+	core onset dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor
 
 all: build
 
@@ -42,12 +42,23 @@ macro: build
 	signoff sim $(CONFIG) macro --corner $(CORNER) --samples 0 --at vdd=$(VDD_$(CORNER))
 
 # block and command benches, one corner each (CORNER=slow_cold and so on)
-core dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor: build
+core onset dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # one bench at every crossing, side by side (BENCH=dac and so on)
 crossings: build
 	signoff sim crossings/crossings.toml $(BENCH) --corner $(CROSSINGS) --samples 0 --out build/crossings/$(BENCH)
+
+# each drawn core's own bench at every crossing, on its extracted layout, both cores even when a
+# row misses; the configuration is made in build/ from crossings/crossings.toml with the core's
+# own configuration included
+crossings-drawn: build
+	@status=0; for cell in vco_core_low vco_core_high; do \
+		sed 's|^include = .*|include = "signoff/'$$cell'.toml"|' crossings/crossings.toml \
+			> build/crossings_$$cell.toml; \
+		signoff sim build/crossings_$$cell.toml core_edge --corner $(CROSSINGS) --samples 0 \
+			--out build/crossings/$$cell || status=1; \
+	done; exit $$status
 
 test: test-measure test-logic
 

@@ -27,7 +27,7 @@ remit_high choke_emit_high 0 {2*3.14159265*fcol*lchoke/qcoil}
 * bias path, band switch and cores
 .include iref_source.inc
 xref iref vfix vdet isink vtrim 0 ref_bias
-xdac iref code4 code3 code2 code1 code0 en idac 0 bias_dac
+xdac iref code4 code3 code2 code1 code0 idac 0 bias_dac
 xrep idac vbias vdd 0 replica
 xsw vbias sel en base_low base_high en_low en_high vdd 0 band_switch
 xlow col_low coil_low emit_low base_low vtune vfix 0 vco_core_low

@@ -261,6 +261,246 @@ at vtune 0.1 V at fixed codes, so it does not describe the cores as built.
 The follower-driven trip leaves the 430 to 500 mVpp window at the three -40 C, 1.32 V
 crossings, where the follower no longer clips the bottom of the swing. This is open.
 
+Cores
+-----
+
+core bench on the cores as built (18 ohm emitter return, 20 ohm with the choke), at fixed codes:
+code 19 at vtune 0.1 V, 20 at 0.1, 0.6 and 1.1 V and 21 at 1.1 V (``make crossings BENCH=core``).
+The bench holds a code; it does not search, so a code that is silent here may lie below the code
+that a search holds at that crossing. Amplitudes are at out, currents are the core's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - low core at code 19, 0.1 V: mVpp, mA
+     - low core bottom, code 21 at 1.1 V, MHz
+     - high core top, code 19 at 0.1 V, MHz
+     - high core at code 19, 0.1 V: mVpp, mA
+     - peak vce, V
+   * - ss_cold_low_bcs
+     - 730, 8.4
+     - 2696
+     - 3369
+     - 711, 8.5
+     - 1.316
+   * - ss_hot_low_wcs
+     - silent, 3.6
+     - 2386
+     - silent
+     - silent, 3.6
+     - 1.147
+   * - ss_hot_low_bcs
+     - 774, 8.1
+     - 2674
+     - 3311
+     - 734, 8.0
+     - 1.309
+   * - ff_hot_low_bcs
+     - 774, 8.2
+     - 2661
+     - 3265
+     - 747, 8.3
+     - 1.312
+   * - ff_hot_low_wcs
+     - silent, 3.7
+     - 2364
+     - silent
+     - silent, 3.7
+     - 1.164
+   * - ff_cold_high_bcs
+     - 856, 10.1
+     - 2682
+     - 3300
+     - 840, 10.3
+     - 1.615
+   * - ff_cold_high_wcs
+     - 529, 5.0
+     - 2365
+     - 3141
+     - 408, 4.3
+     - 1.469
+   * - ss_cold_high_wcs
+     - 484, 4.6
+     - 2382
+     - 3186
+     - 351, 4.0
+     - 1.450
+
+The passives decide the core's regime. With bcs passives every core that oscillates runs away:
+its current doubles from the code's DC value to 8 to 10 mA and its swing reaches 710 to 860 mVpp
+at every code and vtune, the low core's bottom then stays at 2661 to 2696 MHz, above the
+band_bottom limit of 2600 MHz, and at 1.32 V the peak vce reaches 1.615 V, above 1.5 V. With wcs
+passives at 105 C neither core oscillates at codes 19 and 20 at vtune 0.1 V, and at -40 C and
+1.32 V the amplitude follows the code (351 to 638 mVpp over the points). The emitter return note
+in the design failures gives the cause. These breaks are listed as open under crossings.
+
+Varactor
+--------
+
+varactor bench, the low core's RF-variant varactor at 2.8 GHz (``make crossings BENCH=varactor``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - C at 0.1 and 1.1 V, pF
+     - C ratio
+     - Q at 0.1 and 1.1 V
+     - gate resistor's share of the coil's loss, low and high core, 0.1 V
+     - driven at the held swing, low core: pF at Vpp
+   * - ss_cold_low_bcs
+     - 1.096, 3.347
+     - 3.05
+     - 17.3, 9.0
+     - 0.106, 0.078
+     - 1.128 at 0.620
+   * - ss_hot_low_wcs
+     - 1.089, 3.235
+     - 2.97
+     - 16.5, 9.1
+     - 0.086, 0.063
+     - 1.126 at 0.618
+   * - ss_hot_low_bcs
+     - 1.093, 3.252
+     - 2.98
+     - 16.5, 9.1
+     - 0.104, 0.076
+     - 1.133 at 0.616
+   * - ff_hot_low_bcs
+     - 1.157, 3.512
+     - 3.03
+     - 15.9, 8.5
+     - 0.093, 0.068
+     - 1.235 at 0.577
+   * - ff_hot_low_wcs
+     - 1.152, 3.499
+     - 3.04
+     - 15.9, 8.5
+     - 0.078, 0.057
+     - 1.207 at 0.587
+   * - ff_cold_high_bcs
+     - 1.164, 3.610
+     - 3.10
+     - 16.5, 8.4
+     - 0.095, 0.070
+     - 1.199 at 0.597
+   * - ff_cold_high_wcs
+     - 1.158, 3.599
+     - 3.11
+     - 16.6, 8.4
+     - 0.079, 0.058
+     - 1.192 at 0.597
+   * - ss_cold_high_wcs
+     - 1.092, 3.332
+     - 3.05
+     - 17.3, 9.0
+     - 0.088, 0.065
+     - 1.123 at 0.619
+
+The low core's gate resistor adds 0.106 and 0.104 of the coil's loss at the two ss crossings
+with bcs passives, over the plan's tenth; bcs rppd lowers the resistor. This is listed as open.
+
+Reference bias
+--------------
+
+ref_bias bench loaded by both cores' varactor networks (``make crossings BENCH=ref_bias``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vfix, V
+     - vfix slope against vcc, V/V (worst point)
+     - settling after the vtune step, ns
+     - settling after the supply step, ns
+   * - ss_cold_low_bcs
+     - 0.177
+     - 0.023
+     - 1196
+     - 147
+   * - ss_hot_low_wcs
+     - 0.220
+     - 0.017
+     - 1502
+     - 195
+   * - ss_hot_low_bcs
+     - 0.181
+     - 0.014
+     - 1231
+     - 159
+   * - ff_hot_low_bcs
+     - 0.181
+     - 0.010
+     - 1275
+     - 160
+   * - ff_hot_low_wcs
+     - 0.220
+     - 0.012
+     - 1560
+     - 198
+   * - ff_cold_high_bcs
+     - 0.182
+     - 0.008
+     - 1261
+     - 145
+   * - ff_cold_high_wcs
+     - 0.221
+     - 0.011
+     - 1545
+     - 166
+   * - ss_cold_high_wcs
+     - 0.219
+     - 0.028
+     - 1463
+     - 163
+
+vfix stays within 0.18 to 0.22 V and its slope under the plan's 0.05 V/V at every crossing.
+
+Drawn cores
+-----------
+
+core_edge bench of each drawn core on its extracted layout, ideal coil and chokes and a fixed
+base bias (``make crossings-drawn``). The low core runs at vtune 1.1 V against its
+band_bottom_alone row (2600 MHz at most), the high core at vtune 0.1 V against band_top_alone
+(3000 MHz at least).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - low core at 1.1 V, MHz
+     - high core at 0.1 V, MHz
+   * - ss_cold_low_bcs
+     - 2633.5
+     - 3251.8
+   * - ss_hot_low_wcs
+     - 2327.4
+     - 3042.8
+   * - ss_hot_low_bcs
+     - 2602.8
+     - 3201.7
+   * - ff_hot_low_bcs
+     - 2590.0
+     - 3166.2
+   * - ff_hot_low_wcs
+     - 2310.7
+     - 3018.5
+   * - ff_cold_high_bcs
+     - 2618.1
+     - 3188.7
+   * - ff_cold_high_wcs
+     - 2339.4
+     - 2963.3
+   * - ss_cold_high_wcs
+     - 2355.6
+     - 3001.1
+
+The low core misses its row at three bcs crossings (2602.8 to 2633.5 MHz) and the high core at
+ff, -40 C and 1.32 V with wcs passives (2963.3 MHz). Between bcs and wcs passives each edge
+moves by 290 to 320 MHz, more than the placement of the sub-bands allows for. These are listed
+as open.
+
 Not run
 -------
 

@@ -13,9 +13,9 @@ Current runaway with 0.6 of the swing on the emitter
 Small emitter return
    An emitter return of 44 ohm (rppd w=8u) ran away to a 1.28 Vpp clamp, whatever the divider
    ratio. A return of 68 ohm was smooth but raised the amplitude 2 to 3 times from vtune 1.1 to
-   0.1 V. The return stays near 114 ohm, which costs base headroom at slow_cold. A stiffer
-   current source behind the emitter choke would remove this trade-off, but it changes the plan
-   and is not taken in the first cut.
+   0.1 V. The return stays near 114 ohm, which costs base headroom at slow_cold. A current
+   source behind the emitter choke would remove this trade-off, but the specification returns
+   the emitter to ground through the choke with no tail device.
 
 NMOS varactor loss
    An inversion-mode NMOS varactor coupled its gate to the grounded substrate in depletion and
@@ -188,11 +188,24 @@ Emitter return against the DAC's range
    only 4.9 mA at vtune 0.1 V at tt, the low core first oscillated at code 24 (381 mVpp) and the
    search held code 29 to 31 (core bench and macro runs at tt). At 12 ohm the current ran away to
    about 10 mA once the core oscillated, with about 800 mVpp at every code from 12 up. At 20 ohm
-   slow_cold holds codes 22 and 28 with 462 and 472 mVpp, but at tt and fast_hot the onset is
-   hard: code 16 does not oscillate and code 17 gives 600 and 870 mVpp. At fast_hot that swing
-   takes vce to 1.60 V and the supply current to 12.1 mA. The two ends cannot both be met within
-   the plan's 0.06 to 0.10 V of emitter drop, and a stiffer current source behind the emitter
-   choke is the change that would remove the trade-off.
+   slow_cold holds codes 25 and 28 with 471 and 513 mVpp, but tt and fast_hot hold code 17 with
+   600 and 870 mVpp, and at fast_hot that swing takes vce to 1.60 V. The core's current doubles
+   once it oscillates (2.7 to 4.8 mA at code 16 at tt, onset bench), because the emitter drop
+   that holds the average current is of the order of the emitter's own swing. The crossings show
+   how little margin 20 ohm leaves: with bcs passives every oscillating core runs at 8 to 10 mA
+   and 710 to 860 mVpp whatever the code, and with wcs passives at 105 C neither core oscillates
+   at codes 19 and 20 (core bench). A current source behind the emitter choke would remove the
+   trade-off, but the specification returns the emitter to ground with no tail device, so the
+   levers left are the divider ratio and the return inside the plan's 0.06 to 0.10 V.
+
+First trial shorter than the start near onset
+   The macro's searches read code 16 as silent at tt and fast_hot and so kept the MSB, which put
+   the held code at 17 or above. Started from off at fixed codes at vtune 0.1 V (onset bench at
+   tt), the low core settles at 414, 493, 549, 591 and 628 mVpp at codes 14 to 18, but code 14
+   reads 305 mVpp 95 ns after enable and still grows. Code 16 oscillates, and the 80 ns first
+   trial is too short for its start from off. At reltol 1e-3 the same bench reads code 14 as
+   silent 95 ns after enable, because the coarser steps damp a slow start. A settle trial of
+   about 220 ns at code 16 that decides the MSB is the change proposed (see the design review).
 
 dac bench emitter choke
    The dac bench gave each core a 12 nH emitter choke of 21 ohm, against the top level's 1.5 nH
@@ -249,3 +262,9 @@ Extracted RF varactor cells
    resistance. Together with about 170 fF of gate to source-drain wiring, this puts the extracted
    high core 4.8 to 5.7% below its schematic (3028 MHz at slow_cold, core_edge bench) and doubles
    its swing at a fixed bias.
+
+Benches on the DAC's old enable pin
+   The detector and ef_buffer benches still passed en to bias_dac after the DAC lost its enable,
+   so ngspice stopped on the instance and neither bench ran. Neither has a row in the signoff
+   configuration, so CI did not show it. Both benches now use the DAC's present pins, and their
+   crossing figures were taken again.

@@ -435,3 +435,98 @@ so the last column gives the run that shows each case or says that none does.
        which pushes the held code up.
      - Print the onset code per corner and require the held code to stay above it with margin.
      - not run.
+
+
+Review of the proposed settle trial
+-----------------------------------
+
+The onset bench showed that the low core oscillates at code 16 at tt from off, but takes longer
+than the 80 ns first trial to reach the threshold, so the search keeps the MSB and cannot hold a
+code under 17 (see the design failures). A settle trial at code 16 of SETTLE_CYCLES + 2 periods
+(220 ns at the default) that decides the MSB was proposed as a change to the plan and reviewed
+by reading and hand calculation, against the specification and the changed plan alone. Every
+figure in the table is the review's own estimate unless the last column gives a run.
+
+The change is not taken. G5 shows that trials after a silent one start from off as well, so a
+longer first trial leaves most of the problem in place, and G1 shows that the start-up row and
+the trim point conflict whatever the first trial's length. Starting every trial from off and
+comparing within 50 ns (G5), which also bounds the start-up, is the change to plan and review
+next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix proposed
+     - Test or run
+   * - G1
+     - high
+     - The search holds the lowest code that clears, which lies a few steps above onset, and such a
+       code starts slowly from off. The estimate puts t90 at code 17 at tt near 60 to 90 ns against
+       the 50 ns start-up limit, and the settle trial does nothing for it. A short read window
+       flatters t90.
+     - Hold a code margin above the lowest clearing code taken from a t90 sweep at slow_cold, or
+       drive code 31 briefly after en rises, and read over a window that has stopped growing.
+     - onset bench at tt, code 14 reads 305 mVpp 95 ns after enable against 414 mVpp settled. The
+       macro's start-up at the held code reads 64.5 ns at tt (clean-clone CI run).
+   * - G2
+     - high
+     - The plan's own figures were read as a search with the settle trial that still held 17. The
+       held codes quoted are from the 80 ns first trial, which the plan text did not make plain.
+     - Say which trial length each figure comes from.
+     - none, the change is not built.
+   * - G3
+     - high
+     - A tester load of 0 or 1, or a reset at a trial code of 0 to 2, needs about 160 ns for the
+       mirror plus the start from off at code 16, more than 220 ns, so the MSB is kept wrongly.
+     - About 35 settle cycles, or a standing current in the replica mirror.
+     - not run.
+   * - G4
+     - high
+     - Every downward step inside a search leans on the peak detector's bleed, not only the step
+       after a load of 31. From about 850 mVpp at code 16 the detector crosses the threshold about
+       60 ns into the trial at code 8, so a silent code can read as clearing and a good die ends on
+       a low code with pass low. This applies to the present search too.
+     - A detector reset that the logic pulses at each code change, or a bleed that falls from the
+       code-31 level to below the threshold well inside a trial, with the figure stated.
+     - not run, no detector case steps from a running core's level to idle.
+   * - G5
+     - medium
+     - A trial below onset stops the core, so later trials start from off in a plain 80 ns trial (at
+       tt the path 16, 8, 12, 14, 15 starts 12 from off), and the final trial at one code more is
+       plain too. Later trials do not all start from a running core, as the plan says.
+     - Start every trial from off and compare at a fixed time of 50 ns or less after enable, which
+       holds the lowest code that clears and also starts within the limit. and the settle trial is
+       then not needed.
+     - not run.
+   * - G6
+     - medium
+     - The bench's amplitude one code below the held code comes from the search's own unsettled
+       trial, so the bracket checks the search against itself.
+     - Start the code below the held one from off and read it after it settles.
+     - not run.
+   * - G7
+     - medium
+     - sel changed mid-search is not defined in the plan.
+     - Latch the core at start and hold it until done.
+     - the logic latches the core at start, not yet covered by a bench case.
+   * - G8
+     - medium
+     - The settle trial adds 140 ns to each search, about a tenth of the macro run, which is already
+       over its CPU budget.
+     - State the measured CPU time of one run.
+     - not run.
+   * - G9
+     - medium
+     - The model that runs the search away from tt has no start-up or bleed dynamics, so G1 to G5
+       cannot show there.
+     - Fit an envelope time constant and the detector's bleed from block runs.
+     - not built, the model is pending.
+   * - G10
+     - low
+     - The datasheet's trim procedure must give the trial counts, the clock limit, vtune and the
+       wait after reset.
+     - Write them into the procedure.
+     - not written, the datasheet is pending.
