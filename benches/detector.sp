@@ -80,9 +80,11 @@ xhold4 code4 hold4 vdd 0 sg13g2_buf_2
 
 .control
 * driven collector
+* ceilings of 10 and 8 ps land on the clock's breakpoint at 75 ns at some corners and stop on
+* a time step too small, so both runs use 9 ps
 alterparam part = 0
 reset
-tran 10p 980n 0 10p
+tran 10p 980n 0 9p
 let half = 0.5*v(vdd)[0]
 
 * current of ref_bias, detector and comparator, clocked, with no drive
@@ -154,7 +156,7 @@ set trip_core = 0
 foreach code 12 20 31
   alterparam code = $code
   reset
-  tran 8p 100n 0 8p
+  tran 8p 100n 0 9p
   let half = 0.5*v(vdd)[0]
   meas tran core_pp pp v(out) from=80n to=100n
   let decision = v(detp) - v(detn)

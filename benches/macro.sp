@@ -92,9 +92,11 @@ set num_threads=1
 * the kit's rf varactor model halves the time step at the global reltol of 1e-4. over the low
 * core's search at tt, 1e-3 moved the held code's frequency by 0.07% and its swing by 0.2%
 option reltol=1e-3
-* a 20 ps ceiling lets the stretches with both cores off run fast, while the oscillation's own
-* truncation error keeps its step near 4 ps
-tran 8p $&t_stop 0 20p
+* the step ceiling stays at 9 ps. a core that is just starting has a small truncation error, so
+* its step grows to the ceiling, and at 20 ps gear damps it by about 0.15 per ns at 2.8 GHz,
+* which delayed the start at code 17 at tt by about 15 ns. a ceiling of 8 ps lands on the clock's
+* breakpoint at 70 ns and stops on a time step too small
+tran 8p $&t_stop 0 9p
 let vce_low = v(xdut.col_low) - v(xdut.xlow.e)
 let vce_high = v(xdut.col_high) - v(xdut.xhigh.e)
 let idd = -i(vvdd)

@@ -194,7 +194,8 @@ at some corners. ``benches/post/vco_measure.py`` finds each search from the benc
 and prints cores_trimmed, the band edges, overlap_mhz, t90_max_ns and each start-up's t90,
 amp_min_mvpp, vce_peak_v, idd_ma, both codes, the amplitude at the held code and one below it
 from the search's own trials, and the CPU time. The deck runs at reltol 1e-3, because the kit's
-RF varactor model halves the time step at the global 1e-4.
+RF varactor model halves the time step at the global 1e-4, with a time-step ceiling of 9 ps,
+because gear at a longer step damps a core that is just starting.
 
 The bench ``pushing`` holds each core at the code that the macro bench holds at that corner, at
 vtune 0.6 V in runs of their own, at the corner's supply and 60 mV from it within 1.08 to 1.32 V,

@@ -166,7 +166,8 @@ budget, and the supply change at code 17 exceeds 2% at the four -40 C crossings 
 Follower
 --------
 
-ef_buffer bench on the real band_switch and bias path, gain read at 480 mVpp at out.
+ef_buffer bench on the real band_switch and bias path, gain read at 480 mVpp at out, taken again
+after the bench was moved to the DAC's present pins (``make crossings BENCH=ef_buffer``).
 
 .. list-table::
    :header-rows: 1
@@ -177,89 +178,98 @@ ef_buffer bench on the real band_switch and bias path, gain read at 480 mVpp at 
      - current, mA
      - peak across sg13_lv devices, V
    * - ss_cold_low_bcs
-     - 0.222
-     - 0.719
-     - 1.19
-     - 1.22
+     - 0.223
+     - 0.700
+     - 1.05
+     - 1.16
    * - ss_hot_low_wcs
-     - 0.302
-     - 0.794
-     - 1.17
-     - 1.22
+     - 0.303
+     - 0.771
+     - 1.08
+     - 1.13
    * - ss_hot_low_bcs
-     - 0.358
-     - 0.807
-     - 1.22
-     - 1.22
+     - 0.360
+     - 0.798
+     - 1.13
+     - 1.14
    * - ff_hot_low_bcs
-     - 0.361
-     - 0.800
-     - 1.19
-     - 1.19
+     - 0.363
+     - 0.786
+     - 1.12
+     - 1.12
    * - ff_hot_low_wcs
      - 0.309
-     - 0.788
-     - 1.14
-     - 1.20
+     - 0.757
+     - 1.08
+     - 1.11
    * - ff_cold_high_bcs
-     - 0.459
-     - 0.860
-     - 1.41
-     - 1.44
+     - 0.461
+     - 0.831
+     - 1.23
+     - 1.35
    * - ff_cold_high_wcs
-     - 0.421
-     - 0.853
-     - 1.39
-     - 1.44
+     - 0.423
+     - 0.813
+     - 1.21
+     - 1.34
    * - ss_cold_high_wcs
-     - 0.418
-     - 0.858
-     - 1.42
-     - 1.46
+     - 0.419
+     - 0.829
+     - 1.24
+     - 1.35
 
-The gain misses 0.8 at three of the 1.08 V crossings, as it does at slow_cold (0.705). This is
-open.
+The gain misses 0.8 at all five 1.08 V crossings (0.700 to 0.798). This is open.
 
 Detector
 --------
 
-detector bench, trip amplitude at out. The follower column drives a ramped 2.8 GHz sine onto the
-low collector and reads out through the real follower. The core column runs the first-cut low core
-at vtune 0.1 V at fixed codes, so it does not describe the cores as built.
+detector bench, trip amplitude at out (``make crossings BENCH=detector``). The follower column
+drives a ramped 2.8 GHz sine onto the low collector and reads out through the real follower. The
+core column lets the low core as built run at vtune 0.1 V at fixed codes.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - trip, follower drive, mVpp
-     - trip, core drive, mVpp (code)
+     - hysteresis, mVpp
+     - trip, core drive, mVpp
    * - ss_cold_low_bcs
-     - 465
-     - 429 (31)
+     - no result
+     -
+     -
    * - ss_hot_low_wcs
-     - 470
-     - no trip within the core's swing
+     - no result
+     -
+     -
    * - ss_hot_low_bcs
-     - 485
-     - 443 (20)
+     - no result
+     -
+     -
    * - ff_hot_low_bcs
-     - 480
-     - 449 (20)
+     - 482.8
+     - 14.9
+     - 425.8
    * - ff_hot_low_wcs
-     - 469
+     - 479.7
+     - 13.6
      - no trip within the core's swing
    * - ff_cold_high_bcs
-     - 527
-     - 472 (12)
+     - 517.9
+     - 4.6
+     - 469.3
    * - ff_cold_high_wcs
-     - 504
-     - 431 (31)
+     - 514.0
+     - 12.3
+     - 419.7
    * - ss_cold_high_wcs
-     - 505
-     - 425 (31)
+     - 517.1
+     - 14.0
+     - 436.5
 
-The follower-driven trip leaves the 430 to 500 mVpp window at the three -40 C, 1.32 V
-crossings, where the follower no longer clips the bottom of the swing. This is open.
+At the three ss crossings at 1.08 V the transient stopped at 75 ns on a time step too small at the
+comparator's supply source, so those crossings gave no figure. The follower-driven trip leaves the
+430 to 500 mVpp window at the three -40 C, 1.32 V crossings (514.0 to 517.9 mVpp). Both are open.
 
 Cores
 -----
@@ -504,6 +514,5 @@ as open.
 Not run
 -------
 
-The core, varactor, ref_bias and drawn-core benches have not been run at the crossings with the
-cores as built, the dac bench has not been run again on the current replica, and the macro has
-not been run at any crossing. The corners are therefore not closed.
+The macro has not been run at any crossing. It is not a block's shortest bench, and the blocks'
+own benches above already break at several crossings.

@@ -199,13 +199,14 @@ Emitter return against the DAC's range
    levers left are the divider ratio and the return inside the plan's 0.06 to 0.10 V.
 
 First trial shorter than the start near onset
-   The macro's searches read code 16 as silent at tt and fast_hot and so kept the MSB, which put
-   the held code at 17 or above. Started from off at fixed codes at vtune 0.1 V (onset bench at
-   tt), the low core settles at 414, 493, 549, 591 and 628 mVpp at codes 14 to 18, but code 14
-   reads 305 mVpp 95 ns after enable and still grows. Code 16 oscillates, and the 80 ns first
-   trial is too short for its start from off. At reltol 1e-3 the same bench reads code 14 as
-   silent 95 ns after enable, because the coarser steps damp a slow start. A settle trial of
-   about 220 ns at code 16 that decides the MSB is the change proposed (see the design review).
+   The macro's searches read the low core's code 16 as silent at tt and fast_hot and so kept the
+   MSB, which put its held code at 17. Started from off at fixed codes at vtune 0.1 V (onset bench
+   at tt), the low core settles at 414, 493, 549, 591 and 628 mVpp at codes 14 to 18, and code 14
+   reads 305 mVpp 95 ns after enable and still grows. Code 16 oscillates, but the first trial
+   compares it 60 to 70 ns after enable, before its start from off is complete. With the macro's
+   step ceiling at 9 ps (see below) the low core's trial at 16 still reads 6.7 mVpp at tt and
+   0.2 mVpp at fast_hot, while the high core at fast_hot now clears 16 and holds 15. A settle
+   trial at code 16 was proposed and reviewed, and is not taken (see the design review).
 
 dac bench emitter choke
    The dac bench gave each core a 12 nH emitter choke of 21 ohm, against the top level's 1.5 nH
@@ -262,6 +263,20 @@ Extracted RF varactor cells
    resistance. Together with about 170 fF of gate to source-drain wiring, this puts the extracted
    high core 4.8 to 5.7% below its schematic (3028 MHz at slow_cold, core_edge bench) and doubles
    its swing at a fixed bias.
+
+Step ceiling in the macro bench
+   The macro deck ran at reltol 1e-3 with a 20 ps ceiling on the time step. While a core is just
+   starting its truncation error is small, so the step grows to the ceiling, and at 20 ps gear
+   damps a 2.8 GHz oscillation by about 0.15 per ns, about half the growth rate of a core a few
+   codes above onset. The onset bench's code 17 at tt, run to 120 ns at reltol 1e-3, reached
+   330 mVpp near 60 ns after enable with the 20 ps ceiling and near 45 ns with 10 ps, the same as
+   at reltol 1e-4. Its settled swing did not change (592 mVpp). The same ceiling read code 14 as
+   silent 95 ns after enable. The macro's start-ups and its search near onset were therefore
+   slowed by the integration and not by the core alone. The ceiling is now 9 ps, because 8 ps
+   lands on the clock's breakpoint at 70 ns and stops on a time step too small. At 9 ps the
+   macro at tt starts its cores at their held codes in 47.1 and 48.8 ns (56.3 and 64.5 ns at
+   20 ps), and its ten mismatch samples read 487.7 to 533.3 mVpp at the end of the start-up,
+   where six had read under 400 mVpp. A run takes 740 to 955 CPU-s, no more than at 20 ps.
 
 Benches on the DAC's old enable pin
    The detector and ef_buffer benches still passed en to bias_dac after the DAC lost its enable,

@@ -365,7 +365,8 @@ so the last column gives the run that shows each case or says that none does.
      - Show the onset code at each corner beside the held code, and add a macro case at a
        corner whose lowest clearing code is under 16.
      - macro at tt and fast_hot holds 17 on the low core with the trial at 16 silent
-       (0.03 and 0.20 mVpp); whether a lower code would clear is not run.
+       (6.7 and 0.2 mVpp at the 9 ps step ceiling). The onset bench at tt shows codes 14 to 16
+       settling at 414 to 549 mVpp when started from off, so lower codes clear once started.
    * - F2
      - high
      - A tester load of code 0 or 1 followed by start makes the first trials slew the mirror's
@@ -423,7 +424,8 @@ so the last column gives the run that shows each case or says that none does.
      - reltol 1e-3 with a 20 ps ceiling could move the read frequencies by a few MHz.
      - Bound the step in the read windows or record the difference once.
      - over the low core's search at tt, 1e-3 against 1e-4 moved the held frequency by 0.07%
-       (about 2 MHz).
+       (about 2 MHz). The 20 ps ceiling also slowed each start by about 15 ns, so it is now 9 ps
+       (see the design failures).
    * - F11
      - low
      - Reset now leaves the selected core at code 16 if enabled before a search or load.

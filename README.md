@@ -22,56 +22,57 @@ at the crossings of the specification's ranges in `doc/crossings.rst`.
 
 ## Status
 
-This is the third cut. The whole-macro bench now runs inside its limit and trims both cores at
-every corner, but seven rows of the specification are missed: the start-up and the amplitude at
-vtune 0.1 V, the mismatch samples, the peak Vce at 1.32 V, the band's bottom and the overlap at
-fast_hot, and the pushing at fast_hot. Most of them come from one trade-off in the core's emitter
-return, which the design failures describe. All four cells that are to be drawn are drawn (DRC
-clean, LVS matched, simulated from extraction in their own configurations), but the macro still
-simulates their schematics. Every row that is not met, and every part not yet built, is in
-`signoff/pending`, which CI prints.
+This is the third cut. The whole-macro bench trims both cores at every corner, and the start-up,
+the amplitude and the mismatch samples now hold at tt, but five rows of the specification are
+missed: the peak Vce at 1.32 V at tt and fast_hot, and the band's bottom, the overlap, the
+start-up and the pushing at fast_hot. Most of them come from one trade-off in the core's emitter
+return and from a search that cannot hold the low core under code 17, which the design failures
+describe. All four cells that are to be drawn are drawn (DRC clean, LVS matched, simulated from
+extraction in their own configurations), but the macro still simulates their schematics. Every
+row that is not met, and every part not yet built, is in `signoff/pending`, which CI prints.
 
 ## Results
 
-The figures below are from the schematic, from the clean-clone CI run (`.ci/run` on commit
-3785e9f with an empty HOME on 8 cores), whose row values equal those of an earlier
-`signoff run signoff/samtrimvco.toml` of the same cells. The macro runs at 1.2, 1.08 and 1.32 V
-at tt, slow_cold and fast_hot, and pushing at the codes that the macro holds there. That CI run
-took 2405 s of wall time against the aim of 30 minutes, 2139 s of it in the models
-configuration, whose 17 macro runs and three pushing runs set it.
+The figures below are from the schematic, from `signoff sim signoff/samtrimvco.toml macro` at
+each corner with its 1.32 V run and the ten samples at tt, and `signoff sim ... pushing` at
+fast_hot, on the benches of this commit (macro step ceiling of 9 ps). The pushing figures at tt
+and slow_cold are from the earlier clean-clone CI run on commit 3785e9f, at the same held codes.
+The macro runs at 1.2, 1.08 and 1.32 V at tt, slow_cold and fast_hot, and pushing at the codes
+that the macro holds there.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | function (cores trimmed) | at least 2 | 2 | 2 | 2 |
-| band_bottom, MHz | at most 2600 | 2493.4 | 2415.8 | 2643.9 |
-| band_top, MHz | at least 3000 | 3201.5 | 3179.5 | 3325.7 |
-| overlap, MHz | at least 40 (stretch 80) | 155.9 | 180.6 | -4.0 |
-| startup, ns | at most 50 | 64.5 | 37.0 | 63.9 |
-| amplitude, mVpp | at least 400 | 333.3 | 470.8 | 672.1 |
-| vce_peak at 1.32 V, V | at most 1.5 | 1.533 | 1.452 | 1.604 |
-| supply_pushing, MHz/V | at most 40 | 8.0 | 29.5 | 48.2 |
-| current, mA | at most 11 (tt) | 10.53 | 10.81 | 12.01 |
+| band_bottom, MHz | at most 2600 | 2497.1 | 2417.6 | 2644.1 |
+| band_top, MHz | at least 3000 | 3232.7 | 3179.6 | 3290.9 |
+| overlap, MHz | at least 40 (stretch 80) | 135.9 | 173.9 | 6.9 |
+| startup, ns | at most 50 | 48.8 | 28.5 | 63.8 |
+| amplitude, mVpp | at least 400 | 526.9 | 470.5 | 549.7 |
+| vce_peak at 1.32 V, V | at most 1.5 | 1.532 | 1.433 | 1.604 |
+| supply_pushing, MHz/V | at most 40 | 8.0 | 29.5 | 67.6 |
+| current, mA | at most 11 (tt) | 10.58 | 10.60 | 11.75 |
 | phase_noise, dBc/Hz (stretch, Leeson estimate at code 31) | at most -110 | -114.0 | -89.1 | -116.2 |
 
-amplitude_mismatch reads 5.7 to 531.2 mVpp over its ten samples at tt, and six are under
-400 mVpp. In each of the six a start-up at vtune 0.1 V at the held code had not finished at the
-end of its 65 ns, although the search's own trial at that code cleared the threshold. The codes
-held over the samples are 17 on the low core and 17 to 20 on the high core.
+amplitude_mismatch reads 487.7 to 533.3 mVpp over its ten samples at tt, so every sample holds.
+The codes held over the samples are 17 on the low core and 17 to 20 on the high core. At
+fast_hot the high core's start-up at vtune 0.1 V (63.8 ns) had not finished when its amplitude
+was read, 65 ns after enable, so its 549.7 mVpp lies under the 666.7 mVpp that the search's own
+trial read at that code.
 
 | Macro figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| held codes, low and high core | 17, 19 | 25, 28 | 17, 17 |
-| low core band, MHz | 2493.4 to 2907.6 | 2415.8 to 2844.1 | 2643.9 to 2910.4 |
-| high core band, MHz | 2751.7 to 3201.5 | 2663.5 to 3179.5 | 2914.4 to 3325.7 |
-| low core, swing at the held code and one below in the search, mVpp | 593.7, 6.7 | 510.3, 480.1 | 873.0, 0.2 |
-| high core, same, mVpp | 527.9, 495.7 | 470.0, 457.1 | 857.8, 14.8 |
-| start-up at vtune 0.1 V, low and high core, ns | 56.3, 64.5 | 33.5, 37.0 | 41.0, 63.9 |
-| start-up at vtune 1.1 V, low and high core, ns | 29.8, 36.9 | 21.6, 26.1 | 24.8, 30.6 |
-| CPU time of one run, s | 889 | 1107 | 1093 |
+| held codes, low and high core | 17, 19 | 25, 28 | 17, 15 |
+| low core band, MHz | 2497.1 to 2892.0 | 2417.6 to 2844.2 | 2644.1 to 2910.1 |
+| high core band, MHz | 2756.1 to 3232.7 | 2670.2 to 3179.6 | 2903.2 to 3290.9 |
+| low core, swing at the held code and one below in the search, mVpp | 593.6, 6.7 | 510.3, 477.0 | 873.0, 0.2 |
+| high core, same, mVpp | 527.9, 495.6 | 470.0, 457.0 | 666.7, 184.0 |
+| start-up at vtune 0.1 V, low and high core, ns | 47.1, 48.8 | 28.5, 27.7 | 37.6, 63.8 |
+| start-up at vtune 1.1 V, low and high core, ns | 29.2, 33.8 | 20.6, 24.9 | 23.2, 33.4 |
+| CPU time of one run, s | 824 | 955 | 740 |
 
-The bracket shows the onset's character: at slow_cold the swing rises by 13 to 30 mVpp a code
-through the threshold, while at tt and fast_hot the low core's code 16 does not oscillate within
-a trial and code 17 gives 594 and 873 mVpp.
+The bracket shows where the search lands: at slow_cold the swing rises by 13 to 33 mVpp a code
+through the threshold, while at tt and fast_hot the low core's trial at code 16 is read before
+its start from off is complete, so the search keeps the MSB and holds 17 with 594 and 873 mVpp.
 
 Block figures, each from its own bench at the corner named (`signoff sim`, schematic):
 
@@ -82,8 +83,9 @@ Block figures, each from its own bench at the corner named (`signoff sim`, schem
 | replica PMOS headroom at code 31, V | 0.287 | 0.104 | | dac |
 | base charge from en to 90%, ns | 6.7 | 7.9 | | dac |
 | core current settling after code 15 to 16, to 1%, ns | 72.1 | 77.3 | | dac |
-| vfix, V | 0.200 | 0.216 | 0.183 | ref_bias, with the second cut |
-| follower gain at 480 mVpp | 0.830 | 0.705 | 0.834 | ef_buffer, with the first-cut cores |
+| low core from off at vtune 0.1 V, settled swing at codes 14 to 18, mVpp | 414, 493, 549, 591, 628 | | | onset |
+| vfix, V | 0.200 | 0.216 | 0.183 | ref_bias |
+| follower gain at 480 mVpp | 0.803 | 0.645 | 0.826 | ef_buffer |
 | detector trip at out through the follower, mVpp | 496 | 455 | 499 | detector, with the first-cut cores |
 
 | Drawn cell | Area, um2 | Extracted row | tt | slow_cold | fast_hot |
@@ -118,5 +120,6 @@ Pass the tests (measurement scripts and the logic testbench):
     make test
 
 Block benches run one corner each, for example `make detector CORNER=slow_cold`, and
-`make crossings BENCH=dac` runs one bench at every crossing. `make layout` draws the four drawn
+`make crossings BENCH=dac` runs one bench at every crossing. `make crossings-drawn` runs each drawn
+core's own bench on its extracted layout at every crossing. `make layout` draws the four drawn
 cells into build/layout and `make layout-images` renews their pictures in doc/. CI is `.ci/run`.
