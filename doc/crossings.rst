@@ -235,17 +235,17 @@ core column lets the low core as built run at vtune 0.1 V at fixed codes.
      - hysteresis, mVpp
      - trip, core drive, mVpp
    * - ss_cold_low_bcs
-     - no result
-     -
-     -
+     - 469.4
+     - 11.8
+     - 445.8
    * - ss_hot_low_wcs
-     - no result
-     -
-     -
+     - 478.4
+     - 24.6
+     - no trip within the core's swing
    * - ss_hot_low_bcs
-     - no result
-     -
-     -
+     - 484.0
+     - 17.6
+     - 432.2
    * - ff_hot_low_bcs
      - 482.8
      - 14.9
@@ -267,9 +267,11 @@ core column lets the low core as built run at vtune 0.1 V at fixed codes.
      - 14.0
      - 436.5
 
-At the three ss crossings at 1.08 V the transient stopped at 75 ns on a time step too small at the
-comparator's supply source, so those crossings gave no figure. The follower-driven trip leaves the
-430 to 500 mVpp window at the three -40 C, 1.32 V crossings (514.0 to 517.9 mVpp). Both are open.
+At the three ss crossings at 1.08 V the first run stopped at 75 ns on a time step too small at
+the comparator's supply source, because the deck's step ceilings of 10 and 8 ps landed on the
+clock's breakpoint. Those three rows come from the deck at a 9 ps ceiling, and the other five from
+the earlier ceilings. The follower-driven trip leaves the 430 to 500 mVpp window at the three
+-40 C, 1.32 V crossings (514.0 to 517.9 mVpp). This is open.
 
 Cores
 -----

@@ -278,6 +278,19 @@ Step ceiling in the macro bench
    20 ps), and its ten mismatch samples read 487.7 to 533.3 mVpp at the end of the start-up,
    where six had read under 400 mVpp. A run takes 740 to 955 CPU-s, no more than at 20 ps.
 
+Divider ratio of 0.4
+   The onset bench's fixed-code points were run on copies of the cells with C1/(C1+C2) at 0.4
+   (C1 44.06 um and C2 53.97 um square, the same series capacitance as 0.3), outside the project,
+   on the low core at tt, slow_cold and fast_hot and on the high core at tt and fast_hot. The
+   collector-emitter swing falls with the ratio, so the peak vce at vtune 1.1 V drops from 1.604
+   to 1.432 V on the low core at fast_hot (1.32 V) and from 1.39 to 1.24 V at tt (1.2 V). At tt the
+   swing now follows the code at vtune 1.1 V (655 to 731 mVpp over codes 15 to 18, where 0.3 stays
+   near 798 mVpp), and code 16 reaches 402 mVpp 45 to 50 ns after enable against 68 mVpp at 0.3.
+   At slow_cold code 31 still gives 546 mVpp. Both bands move up, the low core by 95 to 100 MHz at
+   fast_hot (2728 MHz at code 15 and vtune 1.1 V against 2633) and the high core by 40 to 90 MHz,
+   so the sub-bands must be placed again before the ratio can be taken. At fast_hot the onset
+   stays hard (840 mVpp at every code). The ratio is kept at 0.3 until that placement is done.
+
 Benches on the DAC's old enable pin
    The detector and ef_buffer benches still passed en to bias_dac after the DAC lost its enable,
    so ngspice stopped on the instance and neither bench ran. Neither has a row in the signoff

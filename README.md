@@ -86,7 +86,8 @@ Block figures, each from its own bench at the corner named (`signoff sim`, schem
 | low core from off at vtune 0.1 V, settled swing at codes 14 to 18, mVpp | 414, 493, 549, 591, 628 | | | onset |
 | vfix, V | 0.200 | 0.216 | 0.183 | ref_bias |
 | follower gain at 480 mVpp | 0.803 | 0.645 | 0.826 | ef_buffer |
-| detector trip at out through the follower, mVpp | 496 | 455 | 499 | detector, with the first-cut cores |
+| detector trip at out through the follower, mVpp | 499.0 | 460.1 | 490.8 | detector |
+| detector trip with the low core driving at fixed codes, mVpp | 436.3 | 461.7 | 395.1 | detector |
 
 | Drawn cell | Area, um2 | Extracted row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
