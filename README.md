@@ -33,10 +33,11 @@ row that is not met, and every part not yet built, is in `signoff/pending`, whic
 
 ## Results
 
-The figures below are from the schematic, from `signoff sim signoff/samtrimvco.toml macro` at
-each corner with its 1.32 V run and the ten samples at tt, and `signoff sim ... pushing` at
-fast_hot, on the benches of this commit (macro step ceiling of 9 ps). The pushing figures at tt
-and slow_cold are from the earlier clean-clone CI run on commit 3785e9f, at the same held codes.
+The figures below are from the schematic, from the clean-clone CI run (`.ci/run` on commit
+17f3d04 with an empty HOME on 8 cores, macro step ceiling of 9 ps), whose row values equal
+those of the earlier `signoff sim` runs of the macro and pushing benches on the same benches.
+That CI run took 2084 s of wall time against the aim of 30 minutes, 1887 s of it in the models
+configuration.
 The macro runs at 1.2, 1.08 and 1.32 V at tt, slow_cold and fast_hot, and pushing at the codes
 that the macro holds there.
 
