@@ -296,3 +296,8 @@ Benches on the DAC's old enable pin
    so ngspice stopped on the instance and neither bench ran. Neither has a row in the signoff
    configuration, so CI did not show it. Both benches now use the DAC's present pins, and their
    crossing figures were taken again.
+
+Detector bench on the clock's breakpoint
+   At the three ss crossings at 1.08 V the detector bench stopped at 75 ns on a time step too
+   small, because its step ceilings of 10 and 8 ps landed on the clock's breakpoint there. Both
+   of its runs now use a 9 ps ceiling.
