@@ -20,7 +20,7 @@ xload out 0 cap_cmim w=8.16u l=8.16u
 * every corner. The frequency moves with the bias, so the bias is held fixed.
 ibias vdd bias pulse(0 0.4m 1n 0.2n)
 xreplica bias bias replica_emitter 0 npn13G2 Nx=4
-xreplica_return replica_emitter replica_choke 0 rppd w=2u l=1.1u b=0
+xreplica_return replica_emitter replica_choke 0 rsil w=1u l=29.38u b=0
 rreplica_choke replica_choke 0 26.4
 rbase bias base 200
 

@@ -12,7 +12,7 @@ samtrimvco whole macro: trim each core at vtune 0.1 V, then start each up from o
 * and swing but not for its hold node, which relaxes over about 0.4 us.
 * the low core's gate settles through 3.3 kohm and its 24 pF block with a time constant near 80 ns,
 * so the tuning port gets five of them.
-.param t_trial=80 t_read=15 t_port=400 t_final=50 t_gap=35
+.param t_trial=100 t_read=15 t_port=400 t_final=50 t_gap=35
 .param t_search_low=55 t_done_low={t_search_low+6*t_trial+5}
 .param t_search_high={t_done_low+20} t_done_high={t_search_high+6*t_trial+5}
 .param t_on_low0={t_done_high+t_gap} t_end_low0={t_on_low0+t_final+t_read}
@@ -42,7 +42,9 @@ vvt vtune_src 0 pwl(0 0.1 {t_up*1n} 0.1 {t_up*1n+1n} 1.1)
 rvt vtune_src vtune 500
 cvt vtune 0 10p
 
-* enable: each search, then each start-up
+* tester's enable: each search, then each start-up
+* it reaches the macro's en through the logic's run and a kit buffer, so that each trial of a
+* search starts its core from off
 ven en_src 0 pwl(0 0
 + {(t_search_low+1)*1n} 0 {(t_search_low+1)*1n+200p} {vdd} {t_done_low*1n} {vdd} {t_done_low*1n+200p} 0
 + {(t_search_high+1)*1n} 0 {(t_search_high+1)*1n+200p} {vdd} {t_done_high*1n} {vdd} {t_done_high*1n+200p} 0
@@ -50,9 +52,9 @@ ven en_src 0 pwl(0 0
 + {t_on_high0*1n} 0 {t_on_high0*1n+200p} {vdd} {t_end_high0*1n} {vdd} {t_end_high0*1n+200p} 0
 + {t_on_low1*1n} 0 {t_on_low1*1n+200p} {vdd} {t_end_low1*1n} {vdd} {t_end_low1*1n+200p} 0
 + {t_on_high1*1n} 0 {t_on_high1*1n+200p} {vdd})
-ren en_src en 200
+ren en_src tester_en 200
 
-* core select, moved while en is low
+* core select, moved while the tester's enable is low
 .param t_sel_1={t_done_low+2} t_sel_2={t_done_high+2} t_sel_3={t_end_low0+2} t_sel_4={t_end_high0+2}
 .param t_sel_5={t_end_low1+1}
 vsel sel_src 0 pwl(0 0 {t_sel_1*1n} 0 {t_sel_1*1n+200p} {vdd} {t_sel_2*1n} {vdd} {t_sel_2*1n+200p} 0

@@ -50,7 +50,7 @@ set num_threads=1
 let rchoke = 2.6389
 
 * codes around the onset at tt. a code a few steps above onset grows over a few hundred ns
-* from off, which a first search trial of 80 ns cannot show
+* from off
 foreach point 14010 15010 16010 17010 18010
   alterparam point = $point
   reset

@@ -15,7 +15,7 @@ import rawfile  # noqa: E402
 import vco_measure  # noqa: E402
 
 # low and high core, from the nominal macro runs at 1.2, 1.08 and 1.32 V (schematic)
-HELD = {"tt": (17, 19), "slow_cold": (25, 28), "fast_hot": (17, 15)}
+HELD = {"tt": (22, 25), "slow_cold": (26, 29), "fast_hot": (21, 22)}
 
 
 def main():

@@ -4,7 +4,7 @@
 * ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
 
 * select decode
-* minimum size, drives two gates
+* minimum size, drives four gates
 xsel_bar_p sel_bar sel vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsel_bar_n sel_bar sel gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -21,12 +21,14 @@ xhigh_off_p2 high_off sel vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 xhigh_off_n1 high_off en high_stack gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhigh_off_n2 high_stack sel gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* enable outputs
+* follower enables
+* These follow sel alone, so the selected follower and the detector stay biased while the
+* search turns its core off at the start of each trial.
 * 4 um pull-up holds the follower bias within 20 mV of vcc
-xen_low_p en_low low_off vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xen_low_n en_low low_off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xen_high_p en_high high_off vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xen_high_n en_high high_off gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xen_low_p en_low sel vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xen_low_n en_low sel gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xen_high_p en_high sel_bar vcc vcc sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xen_high_n en_high sel_bar gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * steering pair
 * en acts here alone, so bias_dac and the replica stay biased while both cores are off.

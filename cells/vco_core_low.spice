@@ -10,15 +10,16 @@ xq2 col base e gnd npn13G2 Nx=10
 xq3 col base e gnd npn13G2 Nx=10
 xq4 col base e gnd npn13G2 Nx=10
 
-* feedback divider, c1/(c1+c2) = 0.30
-* a small divider keeps the collector load high enough for about 480 mVpp at out near 4.5 mA
-xc1 col e cap_cmim w=40.8u l=40.8u
-xc2 e gnd cap_cmim w=62.3u l=62.3u
+* feedback divider, c1/(c1+c2) = 0.40, same series capacitance as 0.30
+* 0.40 keeps peak vce under 1.4 V at fast_hot and starts the core faster from off than 0.30
+xc1 col e cap_cmim w=44.06u l=44.06u
+xc2 e gnd cap_cmim w=53.97u l=53.97u
 
 * emitter return
-* about 18 ohm, 20 ohm with the choke. at 12 ohm the current ran away to about 10 mA and
-* 800 mVpp at every code from 12 up, and at 30 ohm code 31 gave only 4.9 mA at the weak end
-xre e emit gnd rppd w=20u l=1.1u b=0
+* rsil, 19.3 ohm at slow_cold and 22.9 ohm at fast_hot, 2.6 ohm more with the choke. its
+* positive temperature coefficient adds return where the core is strong. an rppd of the same
+* slow_cold value let the current run away to about 870 mVpp at every code at fast_hot
+xre e emit gnd rsil w=10u l=29.38u b=0
 
 * tuning branch
 xcb1 coil gate cap_cmim w=126.4u l=126.4u

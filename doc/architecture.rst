@@ -20,10 +20,10 @@ Block diagram
                                                                                |
    clk --> strongarm <-- amp_detector (peak and idle replica) <----------------+
               |
-              +--> cmp --> trim logic (SystemVerilog) --> code[4:0], done, pass
+              +--> cmp --> trim logic (SystemVerilog) --> code[4:0], done, pass, run (the macro's en)
 
 Coils are lumped series RL models with a Q of 10 at 2.8 GHz in the top-level netlist, outside
-every drawn cell: a tank coil for each core (5.1 nH low, 3.95 nH high), a 12 nH choke from each
+every drawn cell: a tank coil for each core (5.35 nH low, 4.05 nH high), a 12 nH choke from each
 collector to vcc and a 1.5 nH choke from each emitter return to ground.
 
 Blocks
@@ -41,7 +41,7 @@ benches and is not a signoff cell.
      - Ports
    * - vco_core_low, vco_core_high
      - four npn13G2 with ten emitters each, cap_cmim divider (C1 collector to emitter, C2
-       emitter to ground, C1/(C1+C2) = 0.3), rppd emitter resistor in series with the external
+       emitter to ground, C1/(C1+C2) = 0.4), rsil emitter resistor in series with the external
        choke, tuning branch from the coil through a cap_cmim block, an inversion-mode
        sg13_lv_nmos varactor in the kit's RF variant (24 instances of 40/0.3 um in four fingers
        in the low core, 26 in the high core, bulk on the substrate) and a base-side cap_cmim
@@ -50,12 +50,13 @@ benches and is not a signoff cell.
      - col, coil, emit, base, vtune, vfix, gnd
    * - ef_buffer
      - one npn13G2 emitter follower per core with cap_cmim coupling from its collector, rppd
-       base bias resistors switched at their DC end by en_low and en_high, shared NMOS current
+       base bias resistors switched at their DC end by en_low and en_high, which follow sel
+       alone, shared NMOS current
        sink at out mirrored from isink
      - col_low, col_high, en_low, en_high, isink, out, vcc, gnd
    * - band_switch
      - sg13_lv PMOS steering pair from vbias to the selected base, NMOS clamps that ground the
-       other base, decode of sel and en, inverters that drive en_low and en_high
+       other base, decode of sel and en, inverters from sel that drive en_low and en_high
      - vbias, sel, en, base_low, base_high, en_low, en_high, vcc, gnd
    * - bias_dac
      - NMOS diode for iref, 31 binary-weighted unit NMOS devices, each under a shield device on
@@ -79,8 +80,9 @@ benches and is not a signoff cell.
      - clk, inp, inn, cmp, vcc, gnd
    * - trim logic
      - ``rtl/trim_logic.sv``, successive-approximation search with a code register, done
-       and pass for each core
-     - clk, rst_n, start, sel, cmp, code_in[4:0], load, code[4:0], done, pass
+       and pass for each core, and run, the macro's enable, which holds the core off at the
+       start of every trial
+     - clk, rst_n, start, sel, cmp, en, code_in[4:0], load, code[4:0], done, pass, run
 
 The top level has the ports iref, vtune, sel, en, code4..code0, clk, cmp, out, vcc and gnd.
 Benches drive code[4:0] and take cmp through kit sg13g2 standard cells at transistor level, and
@@ -95,10 +97,13 @@ off, and a start-up waits only for the selected base to charge from the replica'
 The emitter returns to ground and the collector to vcc through chokes, so no tail device needs
 headroom at cold. The replica runs four emitters, a tenth of the core's 40, and the base
 voltage that it makes sets the core's DC current. The emitter return holds the average current
-near that value while the oscillation builds. It is about 18 ohm of rppd, 20 ohm with the choke,
-while the replica copies 12 ohm, so the core runs below ten times the replica's current. A
-smaller return let the current run away once the core oscillated, and a larger one left the DAC
-too little range at slow_cold (see the design failures).
+near that value while the oscillation builds. It is an rsil resistor of 19.3 ohm at slow_cold,
+21.4 ohm at tt and 22.9 ohm at fast_hot, in series with the choke's 2.6 ohm, while the replica
+copies 12 ohm, so the core runs below ten times the replica's current. rsil's positive
+temperature coefficient puts the most return where the core is strongest. An rppd return of the
+same slow_cold value let the current run away at fast_hot to about 870 mVpp at every code, and a
+larger rppd left the DAC too little range at slow_cold (see the design failures). The divider
+ratio of 0.4 keeps the collector-emitter swing low for a given swing at out.
 
 The varactor's gate faces the coil through the coil-side block and sits at vtune through an
 rppd. Its source and drain face the base through the base-side block and sit at vfix, 0.2 V
@@ -109,17 +114,33 @@ DC node with vcc. The gate resistor is sized to add less than a tenth of the coi
 trim point, and the tuning port's time constant follows from it (varactor bench).
 
 The trim runs one core at a time with vtune at 0.1 V, the top of each sub-band, where the swing
-is smallest. The search sets the MSB, waits, compares and keeps a bit while the comparator says
-that the amplitude is still below the threshold. Code 0 gives no bias current and never
-oscillates, so the search ends on the highest code below the threshold. The logic then applies
-one code more and compares once more. The held code is the lowest one whose amplitude clears the
-threshold, and pass says whether that last comparison cleared it. A search that ends on 31 holds
-31 and compares it as it is. Each trial lasts WAIT_CYCLES + 2 clock periods (8 at the default of
-6, 80 ns at 100 MHz). Both codes reset to 16, the first trial's code, because the replica
-mirror's gate takes over 100 ns to come up from code 0, which would spoil the first comparison.
-code, done and pass each follow sel, and a search clears the done and pass of its own core at
-its start. The tester reads both codes after done and can load either through
-code_in with load, which clears that core's done and pass.
+is smallest. The tester's enable enters the logic, and the logic's run drives the macro's en, so
+run is en except during a search, when it holds the core off for the first OFF_CYCLES periods of
+every trial. The trial's code is applied at its start, while the core is off. Each trial lasts
+WAIT_CYCLES + 2 clock periods, and the comparator evaluates two periods before its end. At the
+defaults (WAIT_CYCLES 8, OFF_CYCLES 3, 100 MHz) a trial lasts 100 ns, the bias path has 80 ns to
+settle on the new code, and the comparison falls 50 ns after the core's enable. A trial thus asks
+whether the core, started from off at that code, clears the threshold within 50 ns, which bounds
+the start-up at the code that the search holds. With four periods off the detector lagged the
+swing at the comparison and the held codes rose by one to two (see the design failures). The followers and the detector stay biased
+through the off time, because en_low and en_high follow sel alone.
+
+The search sets the MSB, waits, compares and keeps a bit while the comparator says that the
+amplitude is still below the threshold. Code 0 gives no bias current and never oscillates, so the
+search ends on the highest code below the threshold. The logic then applies two codes more and
+compares once more. The held code is one above the lowest code that cleared, so that its
+confirmation and every later start-up clear with a code of margin, and pass says whether that
+last comparison cleared it. A start from off at the lowest clearing code crosses the threshold
+close to the comparison, and a confirmation there failed at fast_hot (see the design failures).
+A search that ends on 29 or higher holds 31.
+
+Both codes reset to 16, the first trial's code, because the replica mirror's gate takes over
+100 ns to come up from code 0, which would spoil the first comparison. code, done and pass each
+follow sel, and a search clears the done and pass of its own core at its start. The tester reads
+both codes after done and can load either through code_in with load, which clears that core's
+done and pass. sel must stay steady through a search, because band_switch follows it at once
+while the search stays on the core latched at its start. A search must not directly follow a
+load of code 0, for the same reason as the reset code.
 
 The detector's offset is set by the idle replica's base sitting a fraction of a Vbe above the
 signal base and by the signal device running at 2.2 times the replica's current. Both terms
@@ -147,7 +168,7 @@ Budgets
      - 120 MHz
      - 40 MHz, stretch 80 MHz
    * - C1/(C1+C2)
-     - 0.3
+     - 0.4
      -
    * - core current density at the trimmed code
      - about 0.1 mA an emitter
@@ -185,7 +206,8 @@ Benches
 
 Benches are plain ngspice decks in ``benches/``, with the signoff configuration in
 ``signoff/samtrimvco.toml``. The whole-macro bench ``macro`` searches the low core and then the
-high core at vtune 0.1 V from the operating point, with the logic in d_cosim. After both searches
+high core at vtune 0.1 V from the operating point, with the logic in d_cosim, whose run drives the
+macro's en through a kit buffer. Start-ups are timed from the macro's en. After both searches
 each core is started from off at its held code at vtune 0.1 V, then vtune moves to 1.1 V with
 both cores off, and after 400 ns (five time constants of the low core's gate) each core is
 started again. Each start-up gives its t90 and ends in a read window. The first trial of a

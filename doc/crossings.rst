@@ -513,6 +513,37 @@ ff, -40 C and 1.32 V with wcs passives (2963.3 MHz). Between bcs and wcs passive
 moves by 290 to 320 MHz, more than the placement of the sub-bands allows for. These are listed
 as open.
 
+Cores on the rsil return and divider ratio 0.4
+----------------------------------------------
+
+After the emitter return moved to rsil and C1/(C1+C2) to 0.4 (5.35 and 4.05 nH coils), the low
+core was started from off at fixed codes at the two crossings with bcs passives at -40 C, where
+rsil reads 0.68 times its nominal value (one-off decks on the macro, amplitude at out 150 ns after
+enable):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, vtune
+     - code 8, mVpp
+     - code 12, mVpp
+     - code 16, mVpp
+     - peak vce, V
+   * - ss_cold_low_bcs, 0.1 V
+     - 525 (silent at 80 ns)
+     - 698
+     - 697
+     - 1.146
+   * - ff_cold_high_bcs, 1.1 V
+     - 813 (186 at 80 ns)
+     - 811
+     - 810
+     - 1.473
+
+The onset is still hard there, with the same swing at every code from 12 up, as it was on the
+rppd return (710 to 860 mVpp at every code), but the peak vce now stays under 1.5 V. This is
+listed as open. The other benches were not run again at the crossings after this change.
+
 Not run
 -------
 

@@ -289,7 +289,8 @@ Divider ratio of 0.4
    At slow_cold code 31 still gives 546 mVpp. Both bands move up, the low core by 95 to 100 MHz at
    fast_hot (2728 MHz at code 15 and vtune 1.1 V against 2633) and the high core by 40 to 90 MHz,
    so the sub-bands must be placed again before the ratio can be taken. At fast_hot the onset
-   stays hard (840 mVpp at every code). The ratio is kept at 0.3 until that placement is done.
+   stays hard (840 mVpp at every code). The ratio was taken later, together with the rsil return
+   below, and the tank coils moved to 5.35 and 4.05 nH to place the sub-bands again.
 
 Benches on the DAC's old enable pin
    The detector and ef_buffer benches still passed en to bias_dac after the DAC lost its enable,
@@ -301,3 +302,38 @@ Detector bench on the clock's breakpoint
    At the three ss crossings at 1.08 V the detector bench stopped at 75 ns on a time step too
    small, because its step ceilings of 10 and 8 ps landed on the clock's breakpoint there. Both
    of its runs now use a 9 ps ceiling.
+
+rppd emitter return at fast_hot
+   The rppd return reads 0.86 times its slow_cold value at fast_hot, and there the low core ran
+   away to about 870 mVpp at every code that oscillated, with 9.3 mA in the core (fixed-code
+   starts from off at vtune 0.1 V on copies of the cells). An rsil return of the same 19.3 ohm at
+   slow_cold reads 22.9 ohm at fast_hot, and the same starts then gave 505 mVpp at code 17 and
+   734 mVpp at code 21, with code 13 silent, while slow_cold kept its held codes. The return is
+   rsil. With bcs passives at -40 C rsil reads 0.68 times its nominal value, and there the low core
+   still runs at about 700 mVpp from code 12 up at 1.08 V and 810 mVpp at 1.32 V (crossings).
+
+Starts near onset against the search
+   With the rsil return the low core's code 16 no longer started inside the first trial at tt,
+   and the second trial, at code 24, read under the threshold while the bias path still settled
+   from the step of eight codes, so the search held 25 with 615 mVpp and the macro drew 11.8 mA
+   at tt. At fast_hot the held code started from off in 52.7 ns, because a trial that ran on from
+   the one before could clear a code that starts slowly from off. Each trial now starts its core
+   from off, the code is applied while the core is off, and the comparison falls 50 ns after the
+   enable and 80 ns after the code (trials of 100 ns, three periods off). With four periods off,
+   40 ns from enable to comparison, the detector lagged the swing, the search held the cores at
+   23 and 26 at tt with 577 and 548 mVpp, and the macro drew 11.3 mA there.
+
+Confirmation at the lowest clearing code
+   With trials that start from off, the high core at fast_hot cleared code 21 in the fifth trial
+   (443 mVpp 40 ns after enable) and missed it in the confirmation (335 mVpp), so pass stayed low.
+   A start from off crosses the threshold close to the comparison at the lowest clearing code,
+   and the slow nodes of the varactor bias keep some of the earlier trials. The logic now
+   confirms and holds one code above the lowest that cleared.
+
+Followers switched with every trial
+   en_low and en_high followed en, so once run turned the core off in every trial the selected
+   follower switched too, and out stepped at each enable. At slow_cold the search then held the
+   high core at 25 with 413 mVpp, against 30 and 464 mVpp when the core ran through the search,
+   because the detector had not settled 40 ns after the step. en_low and en_high now follow sel
+   alone, so the selected follower and the detector stay biased through the off time.
+

@@ -532,3 +532,91 @@ next.
        wait after reset.
      - Write them into the procedure.
      - not written, the datasheet is pending.
+
+Review of the restarted trials and the rsil return
+--------------------------------------------------
+
+The next change to the plan put the emitter return on rsil, set C1/(C1+C2) to 0.4, moved the
+tank coils to 5.35 and 4.05 nH, and let the logic drive the macro's en through a new output, run,
+that holds the core off for the first two periods of every trial (trials of 80 ns, comparison
+40 ns after enable). It was reviewed against the specification and the changed plan alone, by
+hand calculation, a DC run of the core and replica at each corner, a large-signal amplitude model
+of the core with an assumed tank resistance, and a cut-down transient deck for the CPU rate.
+
+Three changes were made after the review and were not reviewed again: three periods off in
+trials of 100 ns (H4), the confirmation and held code one above the lowest clearing code (found in the
+macro runs, see the design failures), and en_low and en_high from sel alone (H3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - H1
+     - high
+     - Every trial recharges the base from ground through the replica's mirror alone, so a 12 pF
+       base would take 19 ns of the 40 ns before the comparison at slow_cold, and trials at low
+       codes would be ranked by the base charge.
+     - None taken. The base charges in 6.7 ns at tt and 7.9 ns at slow_cold from en to 90%.
+     - dac bench, base charge row.
+   * - H2
+     - high
+     - With ratio 0.4 the emitter swing exceeds the return's DC drop at bcs -40 C, and the model
+       shows the swing jumping to no bound from 3.3 mA.
+     - Not fixed, the crossing is listed. The core runs at about 700 mVpp from code 12 up at
+       ss, -40 C, 1.08 V and 810 mVpp at ff, -40 C, 1.32 V with bcs passives, with peak vce
+       1.47 V. Ratio 0.3 took vce over 1.5 V at fast_hot.
+     - fixed-code starts from off at both crossings, recorded under crossings in pending.
+   * - H3
+     - high
+     - en_low and en_high follow en, so the follower and out switch with every trial and the
+       detector sees a step at each enable.
+     - en_low and en_high follow sel alone.
+     - macro runs before and after, design failures.
+   * - H4
+     - medium
+     - The mirror's settling carries about a quarter of a code step into the enable, so a trial
+       after a large step reads the code before.
+     - Trials of 100 ns with three periods off, so the code settles 80 ns before the comparison,
+       which falls 50 ns after the enable.
+     - macro runs at the three corners.
+   * - H5
+     - medium
+     - A load of code 0 followed by start steps the mirror from 0 to 16 inside the first trial.
+     - Not fixed in logic. The procedure forbids a start directly after a load of code 0.
+     - not run.
+   * - H6
+     - medium
+     - A change of sel during a search moves the bias to the other core while the search goes on.
+     - Not fixed in logic. The procedure keeps sel steady through a search.
+     - the logic testbench covers sel moved during a search for the registers only.
+   * - H7
+     - medium
+     - en low during a search is ignored, and a start with en low runs the core.
+     - run is en and not the off time at every moment, so en low keeps the core off, and that
+       search ends on 31 with pass low.
+     - logic testbench, en low through a search.
+   * - H8
+     - medium
+     - At slow_cold the 19.3 ohm return leaves the mirror 0.10 V only up to 5.18 mA.
+     - None taken, the held codes at slow_cold stay under 31.
+     - macro at slow_cold, replica headroom row in pending.
+   * - H9
+     - medium
+     - A macro run of about 2 us exceeds the CI aim when the corners run one after another.
+     - The corners run as parallel jobs. The measured CPU time is kept in pending.
+     - macro runs, macro_cpu_time.
+   * - H10
+     - low
+     - A search that ends on 0 has no trial one below its held code.
+     - The held code is now one above the lowest clearing code, so a search that ends on 0 holds
+       2 and has a trial at 1.
+     - logic testbench, every threshold position.
+   * - H11
+     - low
+     - t90 timed from the tester's enable would include the logic's latency.
+     - The measurement times start-ups from the macro's en.
+     - macro bench.

@@ -81,9 +81,9 @@ def substrate_tie(x0, y0, x1, y1):
         contacts((x0 + x1) / 2 - 0.08, y0 + 1.4, (x0 + x1) / 2 + 0.08, y1 - 1.4)
 
 
-def place(kind, params, x, y):
+def place(kind, params, x, y, rotation=0):
     cell = layout.create_cell(kind, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, pya.DVector(x, y))))
 
 
 # A cap_cmim holds at most 5625 um2, so a larger one is drawn as equal units in parallel
@@ -127,8 +127,8 @@ for x0, y0, x1, y1 in [(0, 0, WIDTH, RING), (0, HEIGHT - RING, WIDTH, HEIGHT),
     substrate_tie(x0, y0, x1, y1)
 
 # capacitors
-capacitor(7.0, BOTTOM, 40.8)
-capacitor(150.0, BOTTOM, 62.3)
+capacitor(6.0, BOTTOM, 44.06)
+divider_right = capacitor(150.0, BOTTOM, 53.97)[0]
 block_top = capacitor(225.0, BOTTOM, 36.5)[1]
 capacitor(271.0, BOTTOM, 51.6)
 coil_block_right = capacitor(7.0, TOP_ROW, *CORE["coil_block"])[0]
@@ -182,13 +182,18 @@ rect("m5", 45.0, 14.0, 51.0, 19.0)
 stack(100.0, 14.0, 146.0, 19.0, 5, 6)
 rect("tm1", 146.0, 14.0, 153.0, 19.0)
 
-# emitter return, about 18 ohm, and the emit port on the bottom edge
-place("rppd", {"w": "20u", "l": "1.1u", "b": "0"}, 62.0, 8.0)
-rect("m1", 62.0, 9.2, 82.0, 15.0)
-stack(62.0, 10.2, 82.0, 15.0, 1, 4)
-rect("m1", 62.0, 4.0, 82.0, 7.9)
-stack(62.0, 4.0, 82.0, 7.2, 1, 7)
-rect("tm2", 62.0, 0.0, 82.0, 4.0)
+# emitter return and the emit port on the bottom edge
+# The rsil body is turned to run along x, so that it fits in the strip under the devices.
+# Its bar contacts take the whole 10 um width, and each end gets a 5 um Metal1 pad full of vias.
+RETURN_Y = 2.4
+RETURN_LEFT = 59.0
+return_right = RETURN_LEFT + 29.38
+place("rsil", {"w": "10u", "l": "29.38u"}, return_right, RETURN_Y, rotation=1)
+rect("m1", 53.0, RETURN_Y, RETURN_LEFT - 0.1, RETURN_Y + 10.0)
+stack(53.0, RETURN_Y, RETURN_LEFT - 0.8, 15.0, 1, 4)
+rect("m1", return_right + 0.1, RETURN_Y, return_right + 6.0, RETURN_Y + 10.0)
+stack(return_right + 0.8, RETURN_Y, return_right + 6.0, RETURN_Y + 10.0, 1, 7)
+rect("tm2", 62.0, 0.0, return_right + 6.0, RETURN_Y + 10.0)
 pin("tm2pin", "emit", 62.0, 0.0, 82.0, 3.0)
 
 # base onto the bypass's top plate and the base-side block's bottom plate
@@ -203,8 +208,8 @@ pin("m3pin", "base", 264.5, 0.0, 266.5, 1.0)
 rect("tm1", 230.0, block_top - 3.0, 256.0, TOP_ROW + 3.0)
 
 # grounded bottom plates to the ring
-stack(155.0, 0.1, 205.0, 1.1, 1, 5)
-rect("m5", 155.0, 0.1, 205.0, BOTTOM)
+stack(155.0, 0.1, divider_right, 1.1, 1, 5)
+rect("m5", 155.0, 0.1, divider_right, BOTTOM)
 stack(276.0, 0.1, 318.0, 1.1, 1, 5)
 rect("m5", 276.0, 0.1, 318.0, BOTTOM)
 stack(WIDTH - 1.1, 80.0, WIDTH - 0.1, 190.0, 1, 5)

@@ -1,18 +1,21 @@
 `timescale 1ns / 1ps
 
 module trim_logic #(
-    parameter int WAIT_CYCLES = 6
+    parameter int WAIT_CYCLES = 8,
+    parameter int OFF_CYCLES = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic       sel,
     input  logic       cmp,
+    input  logic       en,
     input  logic [4:0] code_in,
     input  logic       load,
     output logic [4:0] code,
     output logic       done,
-    output logic       pass
+    output logic       pass,
+    output logic       run
 );
 
     // A trial lasts two edges longer than the settling wait. The comparator
@@ -32,6 +35,7 @@ module trim_logic #(
     logic [2:0]            bit_index;
     logic [COUNT_BITS-1:0] count;
     logic                  cmp_sampled;
+    logic                  quiet;
 
     logic [1:0][4:0] core_code;
     logic [1:0]      core_done;
@@ -46,6 +50,27 @@ module trim_logic #(
         if (!rst_n) cmp_sampled <= 1'b0;
         else cmp_sampled <= cmp;
     end
+
+    // core off at the start of each trial
+    // Every trial then reads a start from off at its own code, not the swing
+    // left by the trial before, and the comparison falls
+    // TRIAL_CYCLES - OFF_CYCLES - 2 periods after the core's enable. The code
+    // is applied while the core is off, so the bias path settles for
+    // TRIAL_CYCLES - 2 periods. OFF_CYCLES must stay below WAIT_CYCLES.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            quiet <= 1'b0;
+        end else begin
+            case (state)
+                IDLE:    quiet <= start;
+                SEARCH:  quiet <= trial_end ? 1'b1 : count < COUNT_BITS'(OFF_CYCLES - 1) && quiet;
+                CONFIRM: quiet <= trial_end ? 1'b0 : count < COUNT_BITS'(OFF_CYCLES - 1) && quiet;
+                default: quiet <= 1'b0;
+            endcase
+        end
+    end
+
+    assign run = en && !quiet;
 
     // trial decision
     always_comb begin
@@ -93,8 +118,9 @@ module trim_logic #(
                             core_code[core] <= kept_code | (bit_mask >> 1);
                             bit_index       <= bit_index - 1'b1;
                         end else begin
-                            // a search that kept every bit confirms 31 as it is
-                            core_code[core] <= kept_code == 5'd31 ? kept_code : kept_code + 5'd1;
+                            // The held code is one above the lowest that cleared, so that the
+                            // confirmation and later start-ups clear with a code of margin.
+                            core_code[core] <= kept_code >= 5'd29 ? 5'd31 : kept_code + 5'd2;
                             state           <= CONFIRM;
                         end
                     end

@@ -2,7 +2,8 @@
 
 module trim_logic_tb;
 
-    parameter int WAIT_CYCLES = 6;
+    parameter int WAIT_CYCLES = 8;
+    parameter int OFF_CYCLES = 3;
 
     localparam int SEARCH_CYCLES = 6 * (WAIT_CYCLES + 2);
     localparam int WATCHDOG_CYCLES = 4 * SEARCH_CYCLES;
@@ -13,11 +14,13 @@ module trim_logic_tb;
     logic       start = 1'b0;
     logic       sel = 1'b0;
     logic       cmp = 1'b0;
+    logic       en = 1'b1;
     logic [4:0] code_in = 5'd0;
     logic       load = 1'b0;
     logic [4:0] code;
     logic       done;
     logic       pass;
+    logic       run;
 
     int passed = 0;
     int failed = 0;
@@ -26,22 +29,29 @@ module trim_logic_tb;
     int amplitude[2][32];
     int threshold[2];
 
-    trim_logic #(.WAIT_CYCLES(WAIT_CYCLES)) dut (.*);
+    trim_logic #(.WAIT_CYCLES(WAIT_CYCLES), .OFF_CYCLES(OFF_CYCLES)) dut (.*);
 
     always #5 clk = ~clk;
 
     // behavioural comparator
     // It evaluates on the rising edge and answers wrongly until the code lines
     // have been steady for WAIT_CYCLES periods, so that a short wait is caught.
+    // A core that has not run for the periods left after the off time has no
+    // amplitude yet.
     logic [4:0] code_seen = 5'd0;
     int         code_age = 0;
+    int         run_age = 0;
+    int         off_periods = 0;
 
     always @(posedge clk) begin
         logic above;
         if (code !== code_seen) code_age = 0;
         else if (code_age < NEVER) code_age++;
         code_seen = code;
-        above = amplitude[sel][code] > threshold[sel];
+        if (run !== 1'b1) run_age = 0;
+        else if (run_age < NEVER) run_age++;
+        if (run !== 1'b1) off_periods++;
+        above = amplitude[sel][code] > threshold[sel] && run_age >= WAIT_CYCLES - OFF_CYCLES;
         cmp <= #0.2 code_age >= WAIT_CYCLES - 1 ? above : !above;
     end
 
@@ -77,6 +87,12 @@ module trim_logic_tb;
         return 31;
     endfunction
 
+    function automatic int held_code(input int core);
+        int lowest;
+        lowest = lowest_clearing(core);
+        return lowest >= 30 ? 31 : lowest + 1;
+    endfunction
+
     function automatic logic clears(input int core, input int trial);
         return amplitude[core][trial] > threshold[core];
     endfunction
@@ -106,7 +122,7 @@ module trim_logic_tb;
     task automatic search_and_check(input string what, input logic core);
         int expected;
         search(what, core);
-        expected = lowest_clearing(core);
+        expected = held_code(core);
         check_outputs(what, core, expected, 1'b1, clears(core, expected));
     endtask
 
@@ -138,6 +154,25 @@ module trim_logic_tb;
         check_outputs("after reset low", 1'b0, 16, 1'b0, 1'b0);
         check_outputs("after reset high", 1'b1, 16, 1'b0, 1'b0);
 
+        // run follows en while idle
+        @(negedge clk) en = 1'b0;
+        #1 check("idle, en low, run", run, 0);
+        @(negedge clk) en = 1'b1;
+        #1 check("idle, en high, run", run, 1);
+
+        // every trial starts the core from off
+        set_threshold_between(0, 11);
+        off_periods = 0;
+        search_and_check("off periods", 1'b0);
+        check("off periods in one search", off_periods, 6 * OFF_CYCLES);
+
+        // en low through a search leaves the core off, so nothing clears
+        set_threshold_between(0, 7);
+        @(negedge clk) en = 1'b0;
+        search("en low", 1'b0);
+        check_outputs("en low", 1'b0, 31, 1'b1, 1'b0);
+        @(negedge clk) en = 1'b1;
+
         // every threshold position on both cores
         for (int core = 0; core < 2; core++) begin
             for (int trial = 1; trial < 32; trial++) begin
@@ -157,7 +192,7 @@ module trim_logic_tb;
         search("low then high, low", 1'b0);
         search("low then high, high", 1'b1);
         check_outputs("low then high, low", 1'b0, 31, 1'b1, 1'b0);
-        check_outputs("low then high, high", 1'b1, 9, 1'b1, 1'b1);
+        check_outputs("low then high, high", 1'b1, 10, 1'b1, 1'b1);
         check_outputs("low then high, low again", 1'b0, 31, 1'b1, 1'b0);
 
         // high fails and low passes, trimmed high first
@@ -168,7 +203,7 @@ module trim_logic_tb;
         check_outputs("high then low, high alone", 1'b1, 31, 1'b1, 1'b0);
         check_outputs("high then low, low untouched", 1'b0, 16, 1'b0, 1'b0);
         search("high then low, low", 1'b0);
-        check_outputs("high then low, low", 1'b0, 22, 1'b1, 1'b1);
+        check_outputs("high then low, low", 1'b0, 23, 1'b1, 1'b1);
         check_outputs("high then low, high", 1'b1, 31, 1'b1, 1'b0);
 
         // tester load clears done and pass of the selected core only
@@ -194,7 +229,7 @@ module trim_logic_tb;
         @(negedge clk) load = 1'b0;
         start = 1'b0;
         repeat (SEARCH_CYCLES) @(negedge clk);
-        check_outputs("start with load", 1'b1, 14, 1'b1, 1'b1);
+        check_outputs("start with load", 1'b1, 15, 1'b1, 1'b1);
 
         // load and start are ignored during a search
         set_threshold_between(1, 19);
@@ -210,7 +245,7 @@ module trim_logic_tb;
         repeat (SEARCH_CYCLES / 2 - 3) @(negedge clk);
         check("busy, done early", done, 0);
         repeat (2) @(negedge clk);
-        check_outputs("busy", 1'b1, 19, 1'b1, 1'b1);
+        check_outputs("busy", 1'b1, 20, 1'b1, 1'b1);
 
         // outputs follow sel while the other core is searched
         // The low core holds a loaded code that clears its threshold, so that a
