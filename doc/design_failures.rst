@@ -333,7 +333,10 @@ Confirmation at the lowest clearing code
 Followers switched with every trial
    en_low and en_high followed en, so once run turned the core off in every trial the selected
    follower switched too, and out stepped at each enable. At slow_cold the search then held the
-   high core at 25 with 413 mVpp, against 30 and 464 mVpp when the core ran through the search,
-   because the detector had not settled 40 ns after the step. en_low and en_high now follow sel
-   alone, so the selected follower and the detector stay biased through the off time.
+   high core at 25 with 413 mVpp, against 30 and 464 mVpp when the core ran through the search.
+   en_low and en_high now follow sel alone, so the selected follower and the detector stay biased
+   through the off time, and the same search then held the high core at 30 with 473 mVpp (trials
+   of 100 ns, four periods off). The held codes point to the step at out lifting the detector's
+   peak node at each enable, and without the step the detector lags a start from off. The detector
+   nodes were not probed.
 

@@ -35,7 +35,9 @@ items of the reviews and crossings are in `signoff/pending`, which CI prints.
 ## Results
 
 The figures below are from the schematic, from `signoff sim` runs of the macro and pushing
-benches on this cut (macro step ceiling of 9 ps). The macro runs at 1.2, 1.08 and 1.32 V at tt,
+benches on this cut (macro step ceiling of 9 ps). The clean-clone CI run (`.ci/run` on commit
+51405ed with an empty HOME on 8 cores) gave the same worst value for every row and took 2104 s of
+wall time against the aim of 30 minutes, 1831 s of it in the models configuration. The macro runs at 1.2, 1.08 and 1.32 V at tt,
 slow_cold and fast_hot, and at 1.32 V at tt and slow_cold for the peak vce, and pushing at the
 codes that the macro holds there.
 
@@ -50,12 +52,12 @@ codes that the macro holds there.
 | vce_peak at 1.32 V, V | at most 1.5 | 1.344 | 1.321 | 1.377 |
 | supply_pushing, MHz/V | at most 40 | 34.5 | 24.4 | 26.8 |
 | current, mA | at most 11 (tt) | 10.68 | 11.49 | 11.33 |
+| phase_noise, dBc/Hz (stretch, Leeson estimate at code 31, CI run) | at most -110 | -112.7 | -107.1 | -115.5 |
 
 amplitude_mismatch reads 484.9 to 567.8 mVpp over its ten samples at tt, so every sample holds.
 The codes held over the samples are 21 to 24 on the low core and 23 to 27 on the high core, and
 the macro's current over them reads 9.94 to 11.40 mA (the current row is judged on the nominal
-run alone). The phase-noise stretch row is an estimate at code 31 and was not run again for this
-cut.
+run alone). The phase-noise stretch row is an estimate at code 31, not at the held codes.
 
 | Macro figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
