@@ -542,7 +542,48 @@ enable):
 
 The onset is still hard there, with the same swing at every code from 12 up, as it was on the
 rppd return (710 to 860 mVpp at every code), but the peak vce now stays under 1.5 V. This is
-listed as open. The other benches were not run again at the crossings after this change.
+listed as open.
+
+Each drawn core's own bench on its extracted layout, after the same change
+(``make crossings-drawn``, core_edge, fixed bias of about 0.1 mA an emitter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - low core at vtune 1.1 V, MHz (at most 2600), swing at out, mVpp
+     - high core at vtune 0.1 V, MHz (at least 3000), swing at out, mVpp
+   * - ss_cold_low_bcs
+     - 2714.5, 1512
+     - 3299.8, 1565
+   * - ss_hot_low_wcs
+     - 2285.2, 707
+     - 3027.8, 287
+   * - ss_hot_low_bcs
+     - 2563.8, 1419
+     - 3201.7, 1430
+   * - ff_hot_low_bcs
+     - 2551.1, 1418
+     - 3167.0, 1426
+   * - ff_hot_low_wcs
+     - 2269.0, 716
+     - 3004.3, 394
+   * - ff_cold_high_bcs
+     - 2701.9, 1802
+     - 3248.9, 1810
+   * - ff_cold_high_wcs
+     - 2348.7, 1590
+     - 2988.5, 1417
+   * - ss_cold_high_wcs
+     - 2363.4, 1588
+     - 3021.8, 1434
+
+The low core now misses its row at the two bcs crossings at -40 C (2714.5 and 2701.9 MHz, against
+2602.8 to 2633.5 MHz at three bcs crossings before), where the fixed bias runs it at 10 to 12 mA
+and about 1.5 to 1.8 Vpp at out and the varactor's range closes. The high core misses at ff,
+-40 C, 1.32 V with wcs passives by less than before (2988.5 against 2963.3 MHz). The fixed bias of
+this bench is not the trimmed code, so the swings are larger than the macro's. These are listed as
+open. The other block benches were not run again at the crossings after this change.
 
 Not run
 -------
