@@ -187,13 +187,16 @@ rect("tm1", 146.0, 14.0, 153.0, 19.0)
 # Its bar contacts take the whole 10 um width, and each end gets a 5 um Metal1 pad full of vias.
 RETURN_Y = 2.4
 RETURN_LEFT = 59.0
-return_right = RETURN_LEFT + 29.38
-place("rsil", {"w": "10u", "l": "29.38u"}, return_right, RETURN_Y, rotation=1)
-rect("m1", 53.0, RETURN_Y, RETURN_LEFT - 0.1, RETURN_Y + 10.0)
+RETURN_WIDTH = 10.0
+RETURN_LENGTH = 29.38
+return_right = RETURN_LEFT + RETURN_LENGTH
+return_top = RETURN_Y + RETURN_WIDTH
+place("rsil", {"w": f"{RETURN_WIDTH:g}u", "l": f"{RETURN_LENGTH:g}u"}, return_right, RETURN_Y, rotation=1)
+rect("m1", 53.0, RETURN_Y, RETURN_LEFT - 0.1, return_top)
 stack(53.0, RETURN_Y, RETURN_LEFT - 0.8, 15.0, 1, 4)
-rect("m1", return_right + 0.1, RETURN_Y, return_right + 6.0, RETURN_Y + 10.0)
-stack(return_right + 0.8, RETURN_Y, return_right + 6.0, RETURN_Y + 10.0, 1, 7)
-rect("tm2", 62.0, 0.0, return_right + 6.0, RETURN_Y + 10.0)
+rect("m1", return_right + 0.1, RETURN_Y, return_right + 6.0, return_top)
+stack(return_right + 0.8, RETURN_Y, return_right + 6.0, return_top, 1, 7)
+rect("tm2", 62.0, 0.0, return_right + 6.0, return_top)
 pin("tm2pin", "emit", 62.0, 0.0, 82.0, 3.0)
 
 # base onto the bypass's top plate and the base-side block's bottom plate

@@ -61,12 +61,9 @@ module trim_logic #(
         if (!rst_n) begin
             quiet <= 1'b0;
         end else begin
-            case (state)
-                IDLE:    quiet <= start;
-                SEARCH:  quiet <= trial_end ? 1'b1 : count < COUNT_BITS'(OFF_CYCLES - 1) && quiet;
-                CONFIRM: quiet <= trial_end ? 1'b0 : count < COUNT_BITS'(OFF_CYCLES - 1) && quiet;
-                default: quiet <= 1'b0;
-            endcase
+            if (state == IDLE) quiet <= start;
+            else if (trial_end) quiet <= state == SEARCH;
+            else quiet <= quiet && count < COUNT_BITS'(OFF_CYCLES - 1);
         end
     end
 

@@ -48,9 +48,12 @@ module trim_logic_tb;
         if (code !== code_seen) code_age = 0;
         else if (code_age < NEVER) code_age++;
         code_seen = code;
-        if (run !== 1'b1) run_age = 0;
-        else if (run_age < NEVER) run_age++;
-        if (run !== 1'b1) off_periods++;
+        if (run !== 1'b1) begin
+            run_age = 0;
+            off_periods++;
+        end else if (run_age < NEVER) begin
+            run_age++;
+        end
         above = amplitude[sel][code] > threshold[sel] && run_age >= WAIT_CYCLES - OFF_CYCLES;
         cmp <= #0.2 code_age >= WAIT_CYCLES - 1 ? above : !above;
     end
