@@ -36,7 +36,7 @@ items of the reviews and crossings are in `signoff/pending`, which CI prints.
 
 The figures below are from the schematic, from `signoff sim` runs of the macro and pushing
 benches on this cut (macro step ceiling of 9 ps). The clean-clone CI run (`.ci/run` on commit
-51405ed with an empty HOME on 8 cores) gave the same worst value for every row and took 2104 s of
+e04c064 with an empty HOME on 8 cores) gave the same worst value for every row and took 2063 s of
 wall time against the aim of 30 minutes, 1831 s of it in the models configuration. The macro runs at 1.2, 1.08 and 1.32 V at tt,
 slow_cold and fast_hot, and at 1.32 V at tt and slow_cold for the peak vce, and pushing at the
 codes that the macro holds there.
