@@ -15,14 +15,25 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 include mk/logic.mk
 
-.PHONY: all build layout layout-images macro test test-measure signoff pending clean crossings crossings-drawn \
+.PHONY: all build layout merged layout-images macro test test-measure signoff pending clean crossings crossings-drawn \
 	core onset dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor
 
 all: build
 
-build: logic-build layout
+build: logic-build layout merged
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic's netlists with the parallel MOS devices merged, the varactor fingers grouped back into
+# the drawn rf cells, and the dummies dropped; every capacitor stays
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds cells/%.spice layout/merge_devices.py
+	@mkdir -p build/merged
+	@# the cell's configuration names this very file, so Magic runs from a copy without that key
+	sed '/^extracted = /d' signoff/$*.toml > build/merged/$*.extract.toml
+	signoff extract build/merged/$*.extract.toml $*
+	$(PYTHON) layout/merge_devices.py build/extracted/$*.spice cells/$*.spice $@
 
 build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
