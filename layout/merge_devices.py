@@ -103,6 +103,19 @@ def rf_cells(schematic_text):
     return cells
 
 
+def canonical(params, leave_out=()):
+    """Parameters as a sorted key, numbers compared by value."""
+    items = []
+    for key, text in params.items():
+        if key in leave_out:
+            continue
+        try:
+            items.append((key, round(value(text), 18)))
+        except NetlistError:
+            items.append((key, text.lower()))
+    return tuple(sorted(items))
+
+
 def number(x):
     return f"{x:.6g}"
 
@@ -148,10 +161,9 @@ def merge(extracted_text, schematic_text):
             cell = (model.lower(), value(params["l"]), finger)
             if cell not in cells:
                 raise NetlistError(f"rf device with no drawn cell in the schematic: {line!r}")
-            rest = tuple((k, v) for k, v in params.items() if k not in AREAS)
-            key = ("rf", model.lower(), nodes, rest)
+            key = ("rf", model.lower(), nodes, canonical(params, AREAS))
         else:
-            key = ("plain", model.lower(), nodes, tuple(params.items()))
+            key = ("plain", model.lower(), nodes, canonical(params))
         groups.setdefault(key, []).append((name, model, nodes, params))
 
     merged = []
