@@ -250,6 +250,26 @@ bias resistors, and the hold capacitor. The coil and choke ports are on TopMetal
 bottom edges. MIM capacitors above the kit's largest single device are drawn as equal units on
 one plate.
 
+Extraction is capacitance only. Magic writes one instance for every finger of a drawn device,
+so the build (``make merged``, ``layout/merge_devices.py``) rewrites each drawn cell's netlist
+before it is simulated. Identical MOS devices on the same nets with the same parameters become
+one instance with m, with a flipped finger's drain and source taken in name order. Dummies whose
+terminals all sit on one net are dropped. The RF varactor's fingers are grouped back into the
+drawn RF cells, with the finger count that the schematic gives, because the kit's RF model adds
+a fixed gate resistance for each instance and a netlist of single fingers would carry a quarter
+of the drawn cell's gate resistance. The junction areas and perimeters of a group are summed as
+the kit's model reads them (Magic puts a net's whole area on its first finger and leaves the
+others at zero, which the model then fills in) and shared equally among the cells. Every
+capacitor, resistor and npn13G2 is kept as Magic writes it. The merged netlists in
+``build/merged/`` are what the cells' own configurations sign off through their ``extracted``
+keys.
+
+On the low core's core_edge bench at tt (run of the fourth cut's drawn core), Magic's own
+netlist gives 2447.2 MHz, 1519.7 mVpp and 9.31 mA in 66.6 s. The merged netlist with one
+varactor instance a finger gives 2453.5 MHz, 1530.9 mVpp and 9.26 mA, the difference coming from
+the junction area that Magic places on one finger now being shared, and the merged netlist with
+one instance a drawn cell gives 2471.1 MHz, 1498.1 mVpp and 9.25 mA, each in about 5 s.
+
 Each drawn cell has a configuration of its own with one row on a short bench, simulated from
-its extracted netlist (capacitance only). The whole-macro configuration still simulates the
-schematics, because the extracted cores hold one RF varactor instance for each finger.
+its merged extracted netlist. ``crossings/extracted.toml`` runs the macro's benches with all four
+drawn cells extracted and merged.
