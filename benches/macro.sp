@@ -94,10 +94,14 @@ set num_threads=1
 * the kit's rf varactor model halves the time step at the global reltol of 1e-4. over the low
 * core's search at tt, 1e-3 moved the held code's frequency by 0.07% and its swing by 0.2%
 option reltol=1e-3
+* trapezoidal here, where the rest of the project runs gear. at the 9 ps ceiling, which the
+* start-ups at vtune 1.1 V reach, gear reads a 2.44 GHz core 0.62% low and damps it by 0.4% a
+* period, against 0.16% and none for trap. on the extracted macro at tt trap read the band
+* bottoms 9 and 12 MHz higher, held the same codes and took 628 CPU-seconds against 793
+option method=trap
 * the step ceiling stays at 9 ps. a core that is just starting has a small truncation error, so
-* its step grows to the ceiling, and at 20 ps gear damps it by about 0.15 per ns at 2.8 GHz,
-* which delayed the start at code 17 at tt by about 15 ns. a ceiling of 8 ps lands on the clock's
-* breakpoint at 70 ns and stops on a time step too small
+* its step grows to the ceiling. a ceiling of 8 ps lands on the clock's breakpoint at 70 ns and
+* stops on a time step too small
 tran 8p $&t_stop 0 9p
 let vce_low = v(xdut.col_low) - v(xdut.xlow.e)
 let vce_high = v(xdut.col_high) - v(xdut.xhigh.e)
