@@ -226,9 +226,12 @@ rect("tm1", 0.3, TOP_ROW + 8.0, 8.0, TOP_ROW + 14.0)
 pin("tm2pin", "coil", 0.3, TOP_ROW + 8.0, 4.9, TOP_ROW + 14.0)
 
 # varactor cells
-# Each cell's source and drain strips rise to a Metal3 plate over its column, and its gate
-# ring drops through a column of vias to a Metal4 strap on the column's left. The guard rings
-# are joined on Metal1 across the gaps, with pSD filled between them.
+# Each cell's source and drain strips rise to a Metal3 plate over its column. The cells are
+# drawn without their Metal1 gate ring, which sat 0.25 um from the outer source and drain
+# strips and 0.36 um from the guard ring and put about 5.6 fF a cell on the gate. Both
+# ends of the gate poly are strapped instead, each through a via column to a Metal4 strap
+# over the gap beside the guard ring, so the gate is fed from both ends as with the ring.
+# The guard rings are joined on Metal1 across the gaps, with pSD filled between them.
 ARRAY_X = CORE["array_x"]
 ARRAY_Y = 74.0
 COLUMN_PITCH = 13.0
@@ -238,21 +241,28 @@ ROWS = CORE["rows"]
 CELLS = CORE["cells"]
 array_right = ARRAY_X + (COLUMNS - 1) * COLUMN_PITCH + 12.28
 array_top = ARRAY_Y + (ROWS - 1) * ROW_PITCH + 5.52
+# gate ends: the poly bar, its Metal2 and Metal3 pad clear of the source and drain strips,
+# and its Metal4 strap
+GATE_ENDS = [((0.75, 0.97), (0.71, 0.96), (0.45, 0.96)), ((11.31, 11.53), (11.32, 11.57), (11.32, 11.83))]
+PLATE = (2.0, 10.3)
 for slot in range(CELLS):
     x = ARRAY_X + (slot % COLUMNS) * COLUMN_PITCH
     y = ARRAY_Y + (slot // COLUMNS) * ROW_PITCH
-    place("rfnmos", {"w": "40u", "l": "0.3u", "ng": "4"}, x, y)
+    place("rfnmos", {"w": "40u", "l": "0.3u", "ng": "4", "gat_ring": "No"}, x, y)
     for strip in (1.30, 1.98, 2.66, 3.34, 4.02):
-        cuts(2, x + 1.4, y + strip, x + 10.9, y + strip + 0.2, margin=(0.06, 0.005))
-    rect("m2", x + 0.2, y + 1.3, x + 0.96, y + 4.2)
-    rect("m3", x + 0.2, y + 1.3, x + 0.96, y + 4.2)
-    cuts(1, x + 0.71, y + 1.3, x + 1.01, y + 4.2, margin=(0.055, 0.06))
-    cuts(2, x + 0.71, y + 1.3, x + 0.96, y + 4.2, margin=(0.03, 0.06))
-    cuts(3, x + 0.71, y + 1.3, x + 0.96, y + 4.2, margin=(0.03, 0.06))
+        cuts(2, x + PLATE[0], y + strip, x + PLATE[1], y + strip + 0.2, margin=(0.06, 0.005))
+    for (bar_left, bar_right), (pad_left, pad_right), _ in GATE_ENDS:
+        rect("m1", x + bar_left, y + 1.32, x + bar_right, y + 4.2)
+        rect("m2", x + pad_left, y + 1.32, x + pad_right, y + 4.2)
+        rect("m3", x + pad_left, y + 1.32, x + pad_right, y + 4.2)
+        cuts(1, x + bar_left, y + 1.32, x + bar_right, y + 4.2, margin=(0.015, 0.06))
+        cuts(2, x + pad_left, y + 1.32, x + pad_right, y + 4.2, margin=(0.03, 0.06))
+        cuts(3, x + pad_left, y + 1.32, x + pad_right, y + 4.2, margin=(0.03, 0.06))
 for column in range(COLUMNS):
     x = ARRAY_X + column * COLUMN_PITCH
-    rect("m3", x + 1.4, ARRAY_Y + 1.25, x + 10.9, array_top + 1.5)
-    rect("m4", x - 0.3, 71.8, x + 0.96, array_top - 1.0)
+    rect("m3", x + PLATE[0], ARRAY_Y + 1.25, x + PLATE[1], array_top + 1.5)
+    for _, _, (strap_left, strap_right) in GATE_ENDS:
+        rect("m4", x + strap_left, 71.8, x + strap_right, array_top - 1.32)
     if column < COLUMNS - 1:
         rect("psd", x + 12.2, ARRAY_Y, x + COLUMN_PITCH + 0.08, array_top)
         rect("m1", x + 12.2, ARRAY_Y + 0.03, x + COLUMN_PITCH + 0.08, array_top - 0.03)
