@@ -250,6 +250,12 @@ bias resistors, and the hold capacitor. The coil and choke ports are on TopMetal
 bottom edges. MIM capacitors above the kit's largest single device are drawn as equal units on
 one plate.
 
+Fixed capacitance on the varactor gate compresses the tuning range, so the gate is wired for
+the least of it. The RF varactor cells are drawn without the PCell's Metal1 gate ring, and each
+cell's gate poly is strapped at both ends through a via column to Metal4. The source and drain
+plate on Metal3 stays 1 um clear of the gate pads. The coil-side block keeps its Metal5 bottom
+plate on the gate, because the same plate on the coil node loads the tank as much.
+
 Each drawn cell has a configuration of its own with one row on a short bench, simulated from
 its extracted netlist (capacitance only). The whole-macro configuration still simulates the
 schematics, because the extracted cores hold one RF varactor instance for each finger.
