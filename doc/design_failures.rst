@@ -340,3 +340,24 @@ Followers switched with every trial
    peak node at each enable, and without the step the detector lags a start from off. The detector
    nodes were not probed.
 
+Gate wiring capacitance in the drawn cores
+   On extraction the low core's varactor gate carried 275 fF to ground and 156 fF to the source and
+   drain node, and the high core's 213 and 170 fF, which lowered the top of each band far more than
+   its bottom. About 135 fF of the low core's share to ground, and 60 fF of the high core's, is the
+   coil-side block's Metal5 bottom plate over the substrate. The rest came from the RF cells. Their
+   Metal1 gate ring ran 0.36 um from the guard ring and 0.25 um from the outer source and drain
+   strips, which gave about 2.8 fF a cell to ground and 3.3 fF a cell to the source and drain, and
+   the gate pads, their Metal4 straps and the Metal3 source and drain plate added about 0.7 and
+   1.2 fF a cell. The cells are now drawn without their gate ring, each gate poly is strapped at
+   both ends, and the plate stays 1 um from the gate pads. The gate then carries 213 and 75 fF in
+   the low core and 146 and 81 fF in the high core (Magic, merged netlists). On the core bench with
+   the drawn cells extracted at tt and code 20 (runs core_tt_before and core_tt_after), the low
+   core moved from 2741.8 to 2818.3 MHz at vtune 0.1 V and from 2439.6 to 2450.8 MHz at 1.1 V, the
+   high core from 3143.1 to 3237.0 MHz and from 2751.3 to 2767.0 MHz, and the overlap of the bands
+   from -9.5 to 51.4 MHz. With the new wiring the overlap reads 79.3 MHz at slow_cold and -2.2 MHz
+   at fast_hot (core_slow_cold_after and core_fast_hot_after), so the tank coils must still place
+   the bands. The swing at vtune 0.1 V fell from 715 to 625 mVpp on the low core and from 574 to
+   476 mVpp on the high core, because less lossless capacitance is left to dilute the varactor's
+   loss, so the search will hold higher codes. Turning the coil-side block so that its bottom plate
+   sat on the coil node only moved the plate's capacitance there, and both cores' tops fell by 4 to
+   9 MHz (core_edge bench at tt), so the plate stays on the gate.
