@@ -360,4 +360,10 @@ Gate wiring capacitance in the drawn cores
    476 mVpp on the high core, because less lossless capacitance is left to dilute the varactor's
    loss, so the search will hold higher codes. Turning the coil-side block so that its bottom plate
    sat on the coil node only moved the plate's capacitance there, and both cores' tops fell by 4 to
-   9 MHz (core_edge bench at tt), so the plate stays on the gate.
+   9 MHz (core_edge bench at tt), so the plate stays on the gate. The tank coils were then moved to
+   5.27 and 4.46 nH. On the core bench with the drawn cells extracted, at code 20 (runs
+   core_tt_coil2, core_slow_cold_coil2 and core_fast_hot_coil2) the low core's bottom reads 2464.3,
+   2402.4 and 2547.6 MHz at tt, slow_cold and fast_hot, the high core's top 3101.4, 3054.7 and
+   3152.4 MHz, and the overlap 173.5, 199.3 and 122.0 MHz, so each budget holds by only 2 to 5 MHz
+   at its worst corner. The band edges followed the coil as L to the power -0.35 to -0.45, not
+   -0.5.
