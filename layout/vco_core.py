@@ -228,7 +228,7 @@ pin("tm2pin", "coil", 0.3, TOP_ROW + 8.0, 4.9, TOP_ROW + 14.0)
 # varactor cells
 # Each cell's source and drain strips rise to a Metal3 plate over its column. The cells are
 # drawn without their Metal1 gate ring, which sat 0.25 um from the outer source and drain
-# strips and 0.36 um from the guard ring and put about 5.6 fF a cell on the gate. Both
+# strips and 0.36 um from the guard ring and put about 6 fF a cell on the gate. Both
 # ends of the gate poly are strapped instead, each through a via column to a Metal4 strap
 # over the gap beside the guard ring, so the gate is fed from both ends as with the ring.
 # The guard rings are joined on Metal1 across the gaps, with pSD filled between them.
