@@ -23,7 +23,7 @@ Block diagram
               +--> cmp --> trim logic (SystemVerilog) --> code[4:0], done, pass, run (the macro's en)
 
 Coils are lumped series RL models with a Q of 10 at 2.8 GHz in the top-level netlist, outside
-every drawn cell: a tank coil for each core (5.35 nH low, 4.05 nH high), a 12 nH choke from each
+every drawn cell: a tank coil for each core (5.27 nH low, 4.46 nH high), a 12 nH choke from each
 collector to vcc and a 1.5 nH choke from each emitter return to ground.
 
 Blocks
@@ -249,6 +249,12 @@ bypass, and a top row with the coil-side block, the RF varactor cells in four co
 bias resistors, and the hold capacitor. The coil and choke ports are on TopMetal2 at the left and
 bottom edges. MIM capacitors above the kit's largest single device are drawn as equal units on
 one plate.
+
+Fixed capacitance on the varactor gate compresses the tuning range, so the gate is wired for
+the least of it. The RF varactor cells are drawn without the PCell's Metal1 gate ring, and each
+cell's gate poly is strapped at both ends through a via column to Metal4. The source and drain
+plate on Metal3 stays 1 um clear of the gate pads. The coil-side block keeps its Metal5 bottom
+plate on the gate, because the same plate on the coil node loads the tank as much.
 
 Extraction is capacitance only. Magic writes one instance for every finger of a drawn device,
 so the build (``make merged``, ``layout/merge_devices.py``) rewrites each drawn cell's netlist
