@@ -98,8 +98,11 @@ not run again after the cores and band_switch changed.
 | vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | 3081.3 | 3038.4 | 3140.4 |
 
 The drawn cells' figures come from `signoff run` on their own configurations, which ended
-SIGNOFF PASS on extracted capacitance at the three corners. The cores' rows run the core alone
-with an ideal coil and a fixed bias of about 0.1 mA an emitter (the core_edge bench). Their
+SIGNOFF PASS on extracted capacitance at the three corners. The cores' figures in this table are
+from the earlier core_edge bench, which biased the core from a fixed replica, and they are to be
+renewed. The core_edge bench now runs each core with an ideal coil in the macro's own bias and
+output path (ref_bias, bias_dac, replica, band_switch, ef_buffer and the detector) at the code held
+at tt, 22 for the low core and 25 for the high core. Their
 pictures are `doc/layout_*.png`. The bias_dac configuration also plants two faults from
 `tests/faults/` in a copy of the project: one unit of the DAC array drawn in the wrong bit, which
 LVS catches, and two code ports swapped in the subcircuit, which the smallest-step row catches.
