@@ -223,8 +223,33 @@ The bench ``pushing`` holds each core at the code that the macro bench holds at 
 vtune 0.6 V in runs of their own, at the corner's supply and 60 mV from it within 1.08 to 1.32 V,
 each from its own operating point, with the time step held under 1.5 ps, and a null run on the
 high core at one supply with the enable moved by 137 ps. It fails under 400 mVpp.
-``phase_noise`` gives a Leeson estimate for each core at code 31 and vtune 0.6 V, from the idle
-tank's loaded Q and the noise factor from .noise.
+``phase_noise`` gives a Leeson estimate for each core at vtune 0.6 V and at the code that the
+macro bench holds at the corner, from the loaded Q and the noise factor from .noise. The held codes
+are a table in the deck, looked up by the corner's temperature and supply, and the table must be
+renewed whenever the cores change. A corner that is not in the table stops the run, so that its
+row has no figure. The loaded Q is read on the running core, 185 to 200 ns after its enable, as
+the energy stored in the three coils at the fundamental over the power that the core device
+delivers at the fundamental, and that power is also the signal power of the estimate. The same
+reckoning applied to the coils' own loss gives their Q at the running frequency (10 at 2.8 GHz),
+which is the ceiling. A loaded Q under 2 or over that ceiling is taken as a failed estimate, and
+the bench then prints 0 dBc/Hz, which fails the row. The tank is not measured idle, because with
+the core device off the divider ties the collector to the emitter return, and the collector then
+shows no resonance sharper than a Q of about 1.
+
+``current`` holds each core at its code held at tt, at vtune 0.1 and 1.1 V, and gives the
+supply current of every block averaged from 400 to 450 ns after the enable, when the core's base
+and hold node have settled. Each block's share is read from the terminal currents of its devices
+on the supply, and each core's from the voltage across its collector choke's series resistance
+plus the base current through its pass device. The replica's share is its output pairs less the
+base currents, and the DAC's is the current through the replica's diode pair. The follower's
+base current comes through band_switch, so it is counted there. The kit buffers that stand for the
+logic's outputs are counted as the logic. The bench prints the sum against the supply source's
+current, which must agree within 1%.
+
+``edge_settle`` starts the low core from off at its code held at tt and vtune 1.1 V, and reads its
+frequency over the macro bench's window (50 to 65 ns after the enable) and again from 705 ns. The
+start-up pulls the varactor gate below vtune, and the gate recovers over a few hundred ns, so the
+macro bench's band bottom reads above the settled value by the difference printed here.
 
 Parallel kit devices of one size (the RF varactor cells, the DAC's units and shields of a bit,
 the replica's output pairs) are one instance with m. ngspice then evaluates each group once, and
@@ -251,5 +276,8 @@ bottom edges. MIM capacitors above the kit's largest single device are drawn as 
 one plate.
 
 Each drawn cell has a configuration of its own with one row on a short bench, simulated from
-its extracted netlist (capacitance only). The whole-macro configuration still simulates the
+its extracted netlist (capacitance only). The cores' bench, ``core_edge``, places the core with
+ideal coils in the macro's own bias and output path (ref_bias, bias_dac, replica, band_switch,
+ef_buffer and the detector, from their schematics) at the code held at tt, so that it runs at the
+current and swing of a trimmed core. The whole-macro configuration still simulates the
 schematics, because the extracted cores hold one RF varactor instance for each finger.

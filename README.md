@@ -52,12 +52,17 @@ codes that the macro holds there.
 | vce_peak at 1.32 V, V | at most 1.5 | 1.344 | 1.321 | 1.377 |
 | supply_pushing, MHz/V | at most 40 | 34.5 | 24.4 | 26.8 |
 | current, mA | at most 11 (tt) | 10.68 | 11.49 | 11.33 |
-| phase_noise, dBc/Hz (stretch, Leeson estimate at code 31, CI run) | at most -110 | -112.7 | -107.1 | -115.5 |
+| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -114.4 | -115.1 | not run |
 
 amplitude_mismatch reads 484.9 to 567.8 mVpp over its ten samples at tt, so every sample holds.
 The codes held over the samples are 21 to 24 on the low core and 23 to 27 on the high core, and
 the macro's current over them reads 9.94 to 11.40 mA (the current row is judged on the nominal
-run alone). The phase-noise stretch row is an estimate at code 31, not at the held codes.
+run alone). The phase-noise row comes from `signoff sim` runs of the phase_noise bench on the
+schematic at tt and slow_cold, at the held codes of the table below and vtune 0.6 V, after the
+bench was changed to read the loaded Q on the running core. The loaded Q read 3.49 and 3.55 at tt
+and 3.66 and 3.73 at slow_cold (low and high core), and the low core's estimate is 1.5 and 2.0 dB
+lower than the high core's there. The CI run of the earlier bench, at code 31 from the idle tank,
+gave -112.7, -107.1 and -115.5 dBc/Hz.
 
 | Macro figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
