@@ -99,18 +99,22 @@ not run again after the cores and band_switch changed.
 |---|---|---|---|---|---|
 | band_switch | 1184.5 | steering on-resistance, ohm (at most 100) | 47.5 | 69.3 | 35.1 |
 | bias_dac | 5571.3 | smallest code step, uA (at least 2.5) | 4.57 | 4.33 | 4.79 |
-| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | 2447.3 | 2374.6 | 2542.7 |
-| vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | 3081.3 | 3038.4 | 3140.4 |
+| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | 2456.9 | 2391.5 | 2546.4 |
+| vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | 3127.7 | 3082.3 | 3159.7 |
 
-The drawn cells' figures come from `signoff run` on their own configurations, which ended
-SIGNOFF PASS on extracted capacitance at the three corners. The cores' figures in this table are
-from the earlier core_edge bench, which biased the core from a fixed replica, and they are to be
-renewed. The core_edge bench now runs each core with an ideal coil in the macro's own bias and
-output path (ref_bias, bias_dac, replica, band_switch, ef_buffer and the detector) at the code held
-at tt, 22 for the low core and 25 for the high core. Their
-pictures are `doc/layout_*.png`. The bias_dac configuration also plants two faults from
-`tests/faults/` in a copy of the project: one unit of the DAC array drawn in the wrong bit, which
-LVS catches, and two code ports swapped in the subcircuit, which the smallest-step row catches.
+The figures of band_switch and bias_dac come from `signoff run` on their own configurations,
+which ended SIGNOFF PASS on extracted capacitance at the three corners. The cores' figures come
+from `signoff sim` runs of the core_edge bench on the extracted cores at the three corners. That
+bench runs each core with ideal coils in the macro's own bias and output path (ref_bias, bias_dac,
+replica, band_switch, ef_buffer and the detector) at the code held at tt, 22 for the low core and 25
+for the high core. There the low core ran at 9.12, 8.82 and 9.45 mA with 757, 648 and 868 mVpp at
+out (tt, slow_cold, fast_hot), and the high core at 8.61, 8.12 and 9.73 mA with 684, 559 and
+838 mVpp. On the schematic at tt the same bench gave 2488.2 MHz, 8.59 mA and 714 mVpp for the low
+core and 3232.0 MHz, 6.29 mA and 529 mVpp for the high core. The earlier bench, which biased the
+core from a fixed replica into an ideal follower sink, gave 2447.3 to 2542.7 MHz and 3038.4 to
+3140.4 MHz. The cells' pictures are `doc/layout_*.png`. The bias_dac configuration also plants
+two faults from `tests/faults/` in a copy of the project: one unit of the DAC array drawn in the
+wrong bit, which LVS catches, and two code ports swapped in the subcircuit, which the smallest-step row catches.
 
 ## Tools
 
