@@ -237,8 +237,9 @@ the core device off the divider ties the collector to the emitter return, and th
 shows no resonance sharper than a Q of about 1.
 
 ``current`` holds each core at its code held at tt, at vtune 0.1 and 1.1 V, and gives the
-supply current of every block averaged from 400 to 450 ns after the enable, when the core's base
-and hold node have settled. Each block's share is read from the terminal currents of its devices
+supply current of every block averaged from 400 to 450 ns, when the core's base and hold node have
+settled after the enable at 5 ns. An operating point would show the core at its DC bias, without
+the rise in average current that the swing brings. Each block's share is read from the terminal currents of its devices
 on the supply, and each core's from the voltage across its collector choke's series resistance
 plus the base current through its pass device. The replica's share is its output pairs less the
 base currents, and the DAC's is the current through the replica's diode pair. The follower's

@@ -52,16 +52,16 @@ codes that the macro holds there.
 | vce_peak at 1.32 V, V | at most 1.5 | 1.344 | 1.321 | 1.377 |
 | supply_pushing, MHz/V | at most 40 | 34.5 | 24.4 | 26.8 |
 | current, mA | at most 11 (tt) | 10.68 | 11.49 | 11.33 |
-| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -114.4 | -115.1 | not run |
+| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -114.4 | -115.1 | -114.7 |
 
 amplitude_mismatch reads 484.9 to 567.8 mVpp over its ten samples at tt, so every sample holds.
 The codes held over the samples are 21 to 24 on the low core and 23 to 27 on the high core, and
 the macro's current over them reads 9.94 to 11.40 mA (the current row is judged on the nominal
 run alone). The phase-noise row comes from `signoff sim` runs of the phase_noise bench on the
-schematic at tt and slow_cold, at the held codes of the table below and vtune 0.6 V, after the
-bench was changed to read the loaded Q on the running core. The loaded Q read 3.49 and 3.55 at tt
-and 3.66 and 3.73 at slow_cold (low and high core), and the low core's estimate is 1.5 and 2.0 dB
-lower than the high core's there. The CI run of the earlier bench, at code 31 from the idle tank,
+schematic at the three corners, at the held codes of the table below and vtune 0.6 V, after the
+bench was changed to read the loaded Q on the running core. The loaded Q read 3.49 and 3.55 at
+tt, 3.66 and 3.73 at slow_cold and 3.38 and 3.48 at fast_hot (low and high core), and at every
+corner the high core gives the worse estimate. The CI run of the earlier bench, at code 31 from the idle tank,
 gave -112.7, -107.1 and -115.5 dBc/Hz.
 
 | Macro figure | tt | slow_cold | fast_hot |
@@ -94,6 +94,25 @@ not run again after the cores and band_switch changed.
 | vfix, V | 0.200 | 0.216 | 0.183 | ref_bias |
 | follower gain at 480 mVpp | 0.803 | 0.645 | 0.826 | ef_buffer |
 | detector trip at out through the follower, mVpp | 499.0 | 460.1 | 490.8 | detector |
+
+Supply current of each block from the current bench on the schematic at tt, with each core at its
+held code (22 and 25) and averaged from 400 to 450 ns after its enable. The sum of the blocks
+agrees with the supply source within 0.42 to 0.62%.
+
+| Block, mA | low core, vtune 0.1 V | low core, vtune 1.1 V | high core, vtune 0.1 V | high core, vtune 1.1 V |
+|---|---|---|---|---|
+| running core, collector and base | 6.087 | 8.582 | 6.365 | 8.142 |
+| idle core | 0.000 | 0.000 | 0.000 | 0.000 |
+| follower and its sink | 1.223 | 1.301 | 1.218 | 1.270 |
+| replica, less the base current | 0.551 | 0.544 | 0.635 | 0.640 |
+| bias_dac, through the replica's diode | 0.101 | 0.101 | 0.114 | 0.114 |
+| ref_bias | 0.233 | 0.233 | 0.233 | 0.233 |
+| band_switch, with the follower's base current | 0.040 | 0.068 | 0.037 | 0.057 |
+| detector | 0.012 | 0.014 | 0.011 | 0.013 |
+| comparator | 0.000 | 0.000 | 0.000 | 0.000 |
+| kit buffers for the logic's outputs | 0.000 | 0.000 | 0.000 | 0.000 |
+| sum of the blocks | 8.246 | 10.841 | 8.614 | 10.466 |
+| supply source | 8.207 | 10.775 | 8.578 | 10.411 |
 
 | Drawn cell | Area, um2 | Extracted row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
