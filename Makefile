@@ -16,7 +16,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 include mk/logic.mk
 
 .PHONY: all build layout merged layout-images macro test test-measure signoff pending clean crossings crossings-drawn \
-	core onset dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor
+	core onset dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor current edge_settle
 
 all: build
 
@@ -53,7 +53,7 @@ macro: build
 	signoff sim $(CONFIG) macro --corner $(CORNER) --samples 0 --at vdd=$(VDD_$(CORNER))
 
 # block and command benches, one corner each (CORNER=slow_cold and so on)
-core onset dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor: build
+core onset dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor current edge_settle: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # one bench at every crossing, side by side (BENCH=dac and so on)

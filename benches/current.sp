@@ -59,6 +59,7 @@ set cells = ( xrun.xp0 xrun.xp1 xhold0.xp0 xhold0.xp1 xhold1.xp0 xhold1.xp1 xhol
 set sources = ( $ref_bias $switch $comparator $cells xdut.xrep.xdiode_top xdut.xrep.xoutput_top xdut.xdet.xfeed )
 set bulks = ( $switch_bulk $comparator_bulk xdut.xrep.xdiode xdut.xrep.xoutput )
 set collectors = ( xdut.xbuf.xql xdut.xbuf.xqh xdut.xdet.xsig_follow xdut.xdet.xrep_follow )
+
 * series resistance of the collector chokes, 2 pi 2.8 GHz 12 nH / 10
 let rchoke = 21.1115
 
@@ -124,7 +125,12 @@ foreach side 0 1
     let replica = replica - @n.xdut.xsw.xpass_low.nsg13_lv_pmos[ide] - @n.xdut.xsw.xpass_high.nsg13_lv_pmos[ide]
     let supply = -i(vvdd)
 
-    set point = {$core}_{$vtune}
+    * figure names take no dot, so 0.1 V is written 0p1
+    if $vtune = 0.1
+      set point = {$core}_0p1
+    else
+      set point = {$core}_1p1
+    end
     set total = 0
     foreach block running_core idle_core follower replica bias_dac ref_bias band_switch detector comparator cells
       meas tran average avg {$block} from=400n to=450n
