@@ -24,9 +24,6 @@ xrep idac vbias vdd 0 replica
 xdetector out vdet detp detn vdd 0 amp_detector
 xload out 0 cap_cmim w=8.16u l=8.16u
 
-* idle core's collector, at the supply through its choke in the macro
-vidle col_idle vdd 0
-
 * code, select and enable through 200 ohm, en rising at 1 ns
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}

@@ -118,7 +118,7 @@ agrees with the supply source within 0.42 to 0.62%.
 |---|---|---|---|---|---|
 | band_switch | 1184.5 | steering on-resistance, ohm (at most 100) | 47.5 | 69.3 | 35.1 |
 | bias_dac | 5571.3 | smallest code step, uA (at least 2.5) | 4.57 | 4.33 | 4.79 |
-| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | 2456.9 | 2391.5 | 2546.4 |
+| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | 2456.9 | 2391.6 | 2546.4 |
 | vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | 3127.7 | 3082.3 | 3159.7 |
 
 The figures of band_switch and bias_dac come from `signoff run` on their own configurations,
@@ -126,10 +126,10 @@ which ended SIGNOFF PASS on extracted capacitance at the three corners. The core
 from `signoff sim` runs of the core_edge bench on the extracted cores at the three corners. That
 bench runs each core with ideal coils in the macro's own bias and output path (ref_bias, bias_dac,
 replica, band_switch, ef_buffer and the detector) at the code held at tt, 22 for the low core and 25
-for the high core. There the low core ran at 9.12, 8.82 and 9.45 mA with 757, 648 and 868 mVpp at
-out (tt, slow_cold, fast_hot), and the high core at 8.61, 8.12 and 9.73 mA with 684, 559 and
-838 mVpp. On the schematic at tt the same bench gave 2488.2 MHz, 8.59 mA and 714 mVpp for the low
-core and 3232.0 MHz, 6.29 mA and 529 mVpp for the high core. The earlier bench, which biased the
+for the high core. There the low core ran at 9.13, 8.78 and 9.42 mA with 757, 648 and 868 mVpp at
+out (tt, slow_cold, fast_hot), and the high core at 8.61, 8.11 and 9.69 mA with 684, 559 and
+838 mVpp. On the schematic at tt the same bench gave 2488.2 MHz, 8.54 mA and 714 mVpp for the low
+core and 3232.0 MHz, 6.28 mA and 529 mVpp for the high core. The earlier bench, which biased the
 core from a fixed replica into an ideal follower sink, gave 2447.3 to 2542.7 MHz and 3038.4 to
 3140.4 MHz. The cells' pictures are `doc/layout_*.png`. The bias_dac configuration also plants
 two faults from `tests/faults/` in a copy of the project: one unit of the DAC array drawn in the
