@@ -61,8 +61,8 @@ run alone). The phase-noise row comes from `signoff sim` runs of the phase_noise
 schematic at the three corners, at the held codes of the table below and vtune 0.6 V, after the
 bench was changed to read the loaded Q on the running core. The loaded Q read 3.49 and 3.55 at
 tt, 3.66 and 3.73 at slow_cold and 3.38 and 3.48 at fast_hot (low and high core), and at every
-corner the high core gives the worse estimate. The CI run of the earlier bench, at code 31 from the idle tank,
-gave -112.7, -107.1 and -115.5 dBc/Hz.
+corner the high core gives the worse estimate. The CI run of the earlier bench, at code 31 from
+the idle tank, gave -112.7, -107.1 and -115.5 dBc/Hz.
 
 | Macro figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
