@@ -620,3 +620,121 @@ macro runs, see the design failures), and en_low and en_high from sel alone (H3)
      - t90 timed from the tester's enable would include the logic's latency.
      - The measurement times start-ups from the macro's en.
      - macro bench.
+
+Review of the fourth cut
+------------------------
+
+The fourth cut was reproduced at tt, run with the four drawn cells extracted and at crossings
+that the project's list leaves out, and read trial by trial. The review then covered the changed
+plan for extraction, crossings, current and CPU time (K-R rows). Rows whose fix belongs to the
+crossings are left open here and kept in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - K1
+     - high
+     - Magic writes one RF varactor instance a finger (96 and 104 in the cores), so the low core's
+       core_edge bench takes 68.6 s against 2.1 s on the schematic, and the macro cannot afford
+       the extracted cells.
+     - ``layout/merge_devices.py`` merges identical parallel MOS devices into one instance with
+       m, groups the varactor fingers into the drawn RF cells and drops dummies, every capacitor
+       kept. The cells' own configurations and the macro use the merged netlists.
+     - the merge's tests. core_edge at tt on the low core: 66.6 s on Magic's netlist, about 5 s
+       merged (2447.2 against 2453.5 MHz per finger and 2471.1 MHz per cell).
+   * - K2
+     - high
+     - On extraction the bands separate (overlap -1.7 MHz at tt with the varactor grouped by
+       cell). The low core's gate node carries 275 fF to ground and 156 fF to its source and
+       drain node.
+     - @@K2
+     - @@K2run
+   * - K3
+     - high
+     - On extraction the amplitude stops rising with the code (780 to 818 mVpp over codes 17 to
+       24 at tt per finger), so the search finds the onset, and at fast_hot the held swing is
+       757 mVpp.
+     - @@K3
+     - @@K3run
+   * - K4
+     - high
+     - At ss, 1.08 V, -40 C with bcs passives the low core covers 2778 to 3082 MHz with a hard
+       onset, and at 1.32 V on that crossing peak vce reaches 1.469 V.
+     - Open. The bands are placed from the crossing spread once the macro is run at the
+       crossings on the extracted cells.
+     - macro at the crossings, not run on this cut (pending, crossings).
+   * - K5
+     - high
+     - At a hot crossing with wcs passives both searches end on code 31 and the high core stays
+       silent, so function fails.
+     - Open. The cause is to be found on the core bench at a fixed DC current with the HBT,
+       resistor and capacitor corners switched one at a time.
+     - not run on this cut (pending, crossings).
+   * - K6
+     - medium
+     - The macro reads 10.68 mA at tt, 3% under the limit, and up to 11.40 mA over the samples,
+       because the running core draws about twice its DC bias.
+     - @@K6
+     - @@K6run
+   * - K7
+     - medium
+     - core_edge biases the core at 9.3 mA with 1520 mVpp at out, so the drawn cores' rows are
+       read at a swing that no trim holds.
+     - core_edge now runs each core in the macro's own bias and output path (ref_bias,
+       bias_dac, replica, band_switch, ef_buffer and the detector) at a fixed code near the one
+       held at tt.
+     - @@K7run
+   * - K8
+     - medium
+     - One macro run takes 725 CPU-seconds on the schematic and 1627 on the extracted cells at
+       tt, so CI would exceed 3 CPU-hours.
+     - @@K8
+     - @@K8run
+   * - K9
+     - low
+     - Band edges are read 50 to 65 ns after the enable, while the gate still recovers from the
+       start-up's pull of about 88 mV, so they sit 2.4 to 4 MHz above the settled value.
+     - @@K9
+     - @@K9run
+   * - K10
+     - low
+     - phase_noise runs at code 31, and at slow_cold its idle-tank estimate reads a loaded Q of
+       0.12 on the high core.
+     - @@K10
+     - @@K10run
+   * - K-R1
+     - high
+     - With a matched replica the weakest crossing needs about 6.6 mA at code 31, while the
+       mirror keeps 0.100 V at slow_cold only up to 6.05 mA.
+     - Open. The full scale is set from the onset currents at every corner and crossing after
+       K-R4.
+     - dac bench headroom row, not run on this cut (pending, replica_headroom_crossing).
+   * - K-R2
+     - high
+     - A 20% limit on the emitter return's spread cannot add degeneration at cold bcs and removes
+       it at hot.
+     - The 20% limit is not used. The replica's return is to copy the core's rsil at ten times
+       its value with the choke, which is left to the crossings.
+     - onset bench, macro at the crossings (pending, replica_core_return).
+   * - K-R3
+     - medium
+     - A second transient for the start-ups at vtune 1.1 V saves only about 9%.
+     - @@KR3
+     - @@KR3run
+   * - K-R4
+     - medium
+     - Code 31 at the hot wcs crossing carries more current than fast_hot holds and still gives
+       361 mVpp, so the failure is not the code-to-current spread.
+     - Open, as K5.
+     - not run on this cut (pending, crossings).
+   * - K-R5
+     - low
+     - The running current at one code follows the amplitude, so it cannot stay within 20% over
+       the corners.
+     - The 20% budget applies to the DC current at one code on the dac bench.
+     - dac bench at the crossings, not run on this cut.
