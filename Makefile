@@ -11,11 +11,12 @@ BENCH ?= core
 
 # drawn cells from the KLayout scripts in layout/, both cores from one
 LAYOUT_CELLS := band_switch bias_dac vco_core_low vco_core_high
+CORES := vco_core_low vco_core_high
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 include mk/logic.mk
 
-.PHONY: all build layout merged layout-images macro test test-measure signoff pending clean crossings crossings-drawn \
+.PHONY: all build layout merged merged-finger layout-images macro test test-measure signoff pending clean crossings crossings-drawn \
 	core onset dac detector ref_bias ef_buffer trim_cosim pushing phase_noise varactor current edge_settle
 
 all: build
@@ -38,6 +39,14 @@ build/merged/%.spice: build/layout/%.gds cells/%.spice layout/merge_devices.py
 build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
 	OUT=$@ $(KLAYOUT) -r $<
+
+# both cores with the varactor one instance a finger, a stated check on the tank's loss
+# (signoff sim crossings/extracted.toml macro -D cores=merged_finger ...)
+merged-finger: $(CORES:%=build/merged_finger/%.spice)
+
+build/merged_finger/%.spice: build/merged/%.spice
+	@mkdir -p build/merged_finger
+	$(PYTHON) layout/merge_devices.py --per-finger build/extracted/$*.spice cells/$*.spice $@
 
 # both cores come from one script
 build/layout/vco_core_%.gds: layout/vco_core.py

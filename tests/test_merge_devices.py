@@ -75,6 +75,15 @@ class Groups(unittest.TestCase):
         self.assertTrue(self.text.rstrip().endswith(".ends core"))
 
 
+class PerFinger(unittest.TestCase):
+    def test_varactor_stays_one_instance_a_finger(self):
+        text, _ = merge_devices.merge(read("merge_core.spice"), read("merge_core_schematic.spice"), per_finger=True)
+        params = devices(text)["X0"][2]
+        self.assertEqual((params["m"], params["ng"]), ("8", "1"))
+        self.assertAlmostEqual(merge_devices.value(params["w"]), 10e-6)
+        self.assertAlmostEqual(merge_devices.value(params["as"]) * 8, 40e-12 + 7 * 3.4e-12, delta=1e-16)
+
+
 class Apart(unittest.TestCase):
     def check(self, text):
         found = devices(merge_devices.merge(text, read("merge_core_schematic.spice"))[0])
