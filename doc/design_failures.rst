@@ -367,3 +367,14 @@ Gate wiring capacitance in the drawn cores
    3152.4 MHz, and the overlap 173.5, 199.3 and 122.0 MHz, so each budget holds by only 2 to 5 MHz
    at its worst corner. The band edges followed the coil as L to the power -0.35 to -0.45, not
    -0.5.
+
+Band bottoms read low by the integration method
+   The macro bench ran gear with a 9 ps step ceiling. At vtune 0.1 V the kit's RF varactor holds
+   the step near 3 ps, but the start-ups at vtune 1.1 V run at the ceiling, where gear's second
+   order reads a 2.44 GHz oscillation 0.62% low and damps it by 0.4% a period (trapezoidal rule:
+   0.16% low, no damping). On the extracted macro at tt (fourth cut's drawn cells) the trapezoidal
+   rule read the low core's bottom 2446.0 against 2437.0 MHz and the high core's 2761.7 against
+   2749.5 MHz, with the tops within 1.3 MHz, the same codes and 628 against 793 CPU-seconds. On
+   the schematic the overlap fell from 91.8 to 81.0 MHz (556 CPU-seconds). The macro bench now
+   integrates with the trapezoidal rule. Raising trtol from 7 to 14 changed nothing, so the small
+   steps at vtune 0.1 V are not set by the truncation error.
