@@ -376,5 +376,5 @@ Band bottoms read low by the integration method
    rule read the low core's bottom 2446.0 against 2437.0 MHz and the high core's 2761.7 against
    2749.5 MHz, with the tops within 1.3 MHz, the same codes and 628 against 793 CPU-seconds. On
    the schematic the overlap fell from 91.8 to 81.0 MHz (556 CPU-seconds). The macro bench now
-   integrates with the trapezoidal rule. Raising trtol from 7 to 14 changed nothing, so the small
-   steps at vtune 0.1 V are not set by the truncation error.
+   integrates with the trapezoidal rule. A run with trtol raised from 7 to 14 took the same
+   416111 time points as the run without it.
