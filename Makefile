@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.py
 	OUT=$@ $(KLAYOUT) -r $<
 
 # both cores with the varactor one instance a finger, a stated check on the tank's loss
-# (signoff sim crossings/extracted.toml macro -D cores=merged_finger ...)
+# (signoff sim signoff/samtrimvco.toml macro -D cores=merged_finger ...)
 merged-finger: $(CORES:%=build/merged_finger/%.spice)
 
 build/merged_finger/%.spice: build/merged/%.spice

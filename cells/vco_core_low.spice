@@ -16,10 +16,10 @@ xc1 col e cap_cmim w=44.06u l=44.06u
 xc2 e gnd cap_cmim w=53.97u l=53.97u
 
 * emitter return
-* rsil, 19.3 ohm at slow_cold and 22.9 ohm at fast_hot, 2.6 ohm more with the choke. its
-* positive temperature coefficient adds return where the core is strong. an rppd of the same
-* slow_cold value let the current run away to about 870 mVpp at every code at fast_hot
-xre e emit gnd rsil w=10u l=29.38u b=0
+* rsil, 21.7 ohm at slow_cold, 24.0 ohm at tt and 25.7 ohm at fast_hot, 2.6 ohm more with the
+* choke. its positive temperature coefficient adds return where the core is strong. the drawn
+* cores limited at fast_hot with 21.4 ohm at tt, and 26.6 ohm held code 31 at slow_cold
+xre e emit gnd rsil w=10u l=33.0u b=0
 
 * tuning branch
 xcb1 coil gate cap_cmim w=126.4u l=126.4u

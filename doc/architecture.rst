@@ -306,5 +306,7 @@ Each drawn cell has a configuration of its own with one row on a short bench, si
 its merged extracted netlist. The cores' bench, ``core_edge``, places the core with ideal coils
 in the macro's own bias and output path (ref_bias, bias_dac, replica, band_switch, ef_buffer and
 the detector, from their schematics) at a fixed code near the one held at tt, so that it runs at
-the current and swing of a trimmed core. ``crossings/extracted.toml`` runs the macro's benches
-with all four drawn cells extracted and merged.
+the current and swing of a trimmed core. The macro configuration gives all four drawn cells
+their layout and merged netlist, so the macro, pushing and phase-noise benches and the crossing
+runs simulate them extracted, and ``-D cores=merged_finger`` runs the cores with the varactor one
+instance a finger.

@@ -176,19 +176,13 @@ stack(0.3, 34.0, 4.9, 40.0, 6, 7)
 rect("tm1", 0.3, 34.0, 8.0, 40.0)
 pin("tm2pin", "col", 0.3, 34.0, 4.9, 40.0)
 
-# emitter onto c1's bottom plate and c2's top plate
-stack(51.0, 14.0, 146.0, 19.0, 4, 5)
-rect("m5", 45.0, 14.0, 51.0, 19.0)
-stack(100.0, 14.0, 146.0, 19.0, 5, 6)
-rect("tm1", 146.0, 14.0, 153.0, 19.0)
-
 # emitter return and the emit port on the bottom edge
 # The rsil body is turned to run along x, so that it fits in the strip under the devices.
 # Its bar contacts take the whole 10 um width, and each end gets a 5 um Metal1 pad full of vias.
 RETURN_Y = 2.4
 RETURN_LEFT = 59.0
 RETURN_WIDTH = 10.0
-RETURN_LENGTH = 29.38
+RETURN_LENGTH = 33.0
 return_right = RETURN_LEFT + RETURN_LENGTH
 return_top = RETURN_Y + RETURN_WIDTH
 place("rsil", {"w": f"{RETURN_WIDTH:g}u", "l": f"{RETURN_LENGTH:g}u"}, return_right, RETURN_Y, rotation=1)
@@ -198,6 +192,13 @@ rect("m1", return_right + 0.1, RETURN_Y, return_right + 6.0, return_top)
 stack(return_right + 0.8, RETURN_Y, return_right + 6.0, return_top, 1, 7)
 rect("tm2", 62.0, 0.0, return_right + 6.0, return_top)
 pin("tm2pin", "emit", 62.0, 0.0, 82.0, 3.0)
+
+# emitter onto c1's bottom plate and c2's top plate
+# The TopMetal1 strap starts clear of the return's right pad, which sits 1.6 um below it.
+stack(51.0, 14.0, 146.0, 19.0, 4, 5)
+rect("m5", 45.0, 14.0, 51.0, 19.0)
+stack(max(100.0, return_right + 9.0), 14.0, 146.0, 19.0, 5, 6)
+rect("tm1", 146.0, 14.0, 153.0, 19.0)
 
 # base onto the bypass's top plate and the base-side block's bottom plate
 rect("m3", devices[0] - 0.925, 22.0, 269.0, 25.0)
