@@ -1,12 +1,14 @@
-samtrimvco low core started from off at fixed codes at vtune 0.1 V: amplitude 95, 195 and 295 ns after enable
+samtrimvco cores started from off at each code at vtune 0.1 V: amplitude at out 50 and 100 ns after enable, running and silent core current
 
 .include ../cells/samtrimvco.spice
 
-.param point=6010 core_high=0
-* point packs the code and vtune in hundredths of a volt: 6010 is code 6 at 0.1 V
-.param code={floor(point/1000)} vtune_set={(point-1000*floor(point/1000))/100}
+* sides picks the cores (1 low, 2 high, 3 both), and first_code, last_code and code_step the
+* codes, so that runs can share the work
+.param sides=3 first_code=1 last_code=31 code_step=1
+.param code=16 core_high=0 start_on=0 vtune_set=0.1
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
+.csparam sides={sides} first_code={first_code} last_code={last_code} code_step={code_step}
 
 vvdd vdd 0 {vdd}
 xdut iref vtune sel en code4 code3 code2 code1 code0 clk cmp out vdd 0 samtrimvco
@@ -23,7 +25,8 @@ vvt vtune_src 0 {vtune_set}
 rvt vtune_src vtune 500
 cvt vtune 0 10p
 
-ven en_src 0 pwl(0 0 5n 0 5.2n {vdd})
+* start_on holds the core enabled in the operating point, which gives its silent current
+ven en_src 0 pwl(0 {start_on*vdd} 5n {start_on*vdd} 5.2n {vdd})
 ren en_src en 200
 vsel sel_src 0 {core_high*vdd}
 rsel sel_src sel 200
@@ -40,37 +43,73 @@ xhold2 code2 hold2 vdd 0 sg13g2_buf_2
 xhold3 code3 hold3 vdd 0 sg13g2_buf_2
 xhold4 code4 hold4 vdd 0 sg13g2_buf_2
 
-.save v(out) i(vvdd)
-+ v(xdut.col_low) v(xdut.xlow.e) v(xdut.xlow.gate) v(xdut.xlow.sd) v(xdut.choke_emit_low) v(xdut.base_low)
-+ v(xdut.col_high) v(xdut.xhigh.e) v(xdut.xhigh.gate) v(xdut.xhigh.sd) v(xdut.choke_emit_high) v(xdut.base_high)
+.save v(out) i(vvdd) v(xdut.choke_emit_low) v(xdut.choke_emit_high)
++ v(xdut.col_low) v(xdut.xlow.e) v(xdut.col_high) v(xdut.xhigh.e)
 
 .control
 set num_threads=1
+* same tolerance and step ceiling as the macro bench
+option reltol=1e-3
 * emitter choke resistance, 2 pi 2.8 GHz 1.5 nH / 10
 let rchoke = 2.6389
 
-* codes around the onset at tt. a code a few steps above onset grows over a few hundred ns
-* from off
-foreach point 14010 15010 16010 17010 18010
-  alterparam point = $point
-  reset
-  tran 8p 300n
-  meas tran early pp v(out) from=80n to=100n
-  meas tran middle pp v(out) from=180n to=200n
-  meas tran late pp v(out) from=280n to=300n
-  meas tran choke_off avg v(xdut.choke_emit_low) from=20n to=25n
-  meas tran choke_on avg v(xdut.choke_emit_low) from=280n to=300n
-  let early_mvpp = 1000*early
-  let middle_mvpp = 1000*middle
-  let late_mvpp = 1000*late
-  let dc_ma = 1000*choke_off/rchoke
-  let running_ma = 1000*choke_on/rchoke
-  echo low_{$point}_95ns_mvpp = $&early_mvpp
-  echo low_{$point}_195ns_mvpp = $&middle_mvpp
-  echo low_{$point}_295ns_mvpp = $&late_mvpp
-  echo low_{$point}_dc_ma = $&dc_ma
-  echo low_{$point}_running_ma = $&running_ma
+* the search compares 50 ns after the core's enable, and the 100 ns read shows where the swing
+* is going. every code starts from its own operating point with the core off. the whole sweep
+* of both cores takes about an hour of CPU on the extracted cores
+set sides_set = "$&sides"
+set step = "$&code_step"
+set last = "$&last_code"
+foreach side 0 1
+  let wanted = floor($sides_set/(1 + $side)) - 2*floor($sides_set/(2 + 2*$side))
+  if wanted = 1
+    alterparam core_high = $side
+    set name = low
+    set choke = xdut.choke_emit_low
+    set col = xdut.col_low
+    set emitter = xdut.xlow.e
+    if $side = 1
+      set name = high
+      set choke = xdut.choke_emit_high
+      set col = xdut.col_high
+      set emitter = xdut.xhigh.e
+    end
+    set code = "$&first_code"
+    while $code <= $last
+      alterparam code = $code
+
+      * silent current
+      alterparam start_on = 1
+      reset
+      op
+      let silent = 1000*v($choke)/rchoke
+      set silent_ma = "$&silent"
+
+      * start from off
+      alterparam start_on = 0
+      reset
+      tran 8p 105.2n 0 9p
+      meas tran read_50 pp v(out) from=50.2n to=55.2n
+      meas tran read_100 pp v(out) from=100.2n to=105.2n
+      meas tran choke_100 avg v($choke) from=85.2n to=105.2n
+      let vce = v($col) - v($emitter)
+      meas tran vce_peak max vce from=85.2n to=105.2n
+      meas tran idd avg i(vvdd) from=85.2n to=105.2n
+      let mvpp_50 = 1000*read_50
+      let mvpp_100 = 1000*read_100
+      let running_ma = 1000*choke_100/rchoke
+      let macro_ma = -1000*idd
+      echo {$name}_{$code}_50ns_mvpp = $&mvpp_50
+      echo {$name}_{$code}_100ns_mvpp = $&mvpp_100
+      echo {$name}_{$code}_running_ma = $&running_ma
+      echo {$name}_{$code}_silent_ma = $silent_ma
+      echo {$name}_{$code}_vce_peak_v = $&vce_peak
+      echo {$name}_{$code}_macro_ma = $&macro_ma
+      let next = $code + $step
+      set code = "$&next"
+    end
+  end
 end
+rusage everything
 .endc
 
 .end

@@ -378,3 +378,75 @@ Band bottoms read low by the integration method
    the schematic the overlap fell from 91.8 to 81.0 MHz (556 CPU-seconds). The macro bench now
    integrates with the trapezoidal rule. A run with trtol raised from 7 to 14 took the same
    416111 time points as the run without it.
+
+Drawn cores
+-----------
+
+The notes below were met when the onset bench ran the macro with the four drawn cells on their
+merged extracted netlists, with the varactor grouped into its drawn rf cells unless a note says
+otherwise. The first four ran on the cores as drawn before the gate wiring changed (see the note
+on the gate wiring capacitance), which then carried more fixed capacitance on the gate and gave
+more swing at a given code.
+
+Hard onset on the drawn cores
+   With the 21.4 ohm return the drawn cores ran away once they oscillated. At tt the low core
+   gave 529 mVpp at code 16 with 5.23 mA in the core against 2.74 mA silent, 680 mVpp at code 19
+   with 7.45 mA against 3.18 mA, and 754 to 764 mVpp at every code from 22 to 31 with 9.2 to
+   10.2 mA. At fast_hot it gave 831 mVpp at code 19 and 860 to 868 mVpp from code 22 up, with 8.3
+   to 10.5 mA. The high core at tt rose from 537 to 740 mVpp over codes 19 to 31 with 5.5 to
+   10.3 mA (onset bench, runs before_tt and before_fast_hot, every third code from 13). The
+   silent currents are the schematic's, but the drawn rf cells lose less than the schematic's
+   varactor, so the swing at a given current is larger. The emitter's peak swing, 0.4 of the
+   collector's or about 0.17 V at 680 mVpp at out, is then twice the 0.08 V that the silent
+   current drops across the return and the choke, and the base-emitter junction rectifies. The
+   average current then rises with the swing by about the emitter's swing over the return, so
+   the swing is held by limiting and not by the code, and the search finds the onset.
+
+Longer return and lower divider ratio
+   Copies of the merged low core were started from off at fixed codes in the macro without the
+   idle core, detector and comparator, outside the project, which reads about 2% high at out.
+   With 31.7 ohm of return at ratio 0.4 the swing followed the code at tt (425, 463, 495 and
+   523 mVpp at codes 21 to 24, with the running current 1.4 to 1.5 times the silent one) and at
+   fast_hot (597, 711 and 771 mVpp at codes 24, 28 and 31), but code 31 gave only 512 mVpp at
+   slow_cold. With 42.0 ohm code 28 gave 430 mVpp at tt. Ratio 0.3 at the same series
+   capacitance (C1 40.79 um and C2 62.31 um square) gives about 20% more swing at a given current:
+   at 21.4 ohm it ran away at tt (698 mVpp at code 16 with 5.4 mA against 2.7 mA silent), at
+   31.7 ohm fast_hot gave 734 to 895 mVpp over codes 24 to 31 with a peak vce of 1.45 V, and at
+   37.9 ohm code 31 gave 497 mVpp at slow_cold. Ratio 0.35 (C1 42.33 um, C2 57.69 um) at 31.7 ohm
+   gave 560 mVpp at code 31 at slow_cold and 607 and 685 mVpp at codes 22 and 24 at fast_hot.
+   A lower ratio was not taken, because the move from 0.3 to 0.4 raised both bands by 40 to
+   100 MHz at the same series capacitance, and the drawn high core keeps only 38 MHz over
+   band_top at slow_cold. 26.6 ohm at ratio 0.4 gave 622 mVpp at code 31 at slow_cold and 514,
+   658 and 729 mVpp at codes 19, 21 and 23 at fast_hot, and was taken.
+
+Emitter return of 26.6 ohm
+   The return is now rsil of l=36.7 um (23.9 ohm at slow_cold, 26.6 ohm at tt and 28.4 ohm at
+   fast_hot) in both cores, with the divider ratio kept at 0.4. On the drawn cores the swing now
+   follows the code at the three corners (onset bench, runs after_tt, after_slow_cold and
+   after_fast_hot, amplitude at out 45 to 50 ns after enable). At tt the low core gives 489, 527,
+   556 and 582 mVpp at codes 19 to 22 and 738 mVpp at code 31, with 4.3 to 8.5 mA running against
+   2.8 to 4.2 mA silent, and the high core 482, 507, 528 and 548 mVpp at codes 23 to 26. At
+   fast_hot the low core gives 510, 600 and 646 mVpp at codes 19 to 21 and 864 mVpp at code 31,
+   and the high core 516, 558 and 592 mVpp at codes 22 to 24. At slow_cold the low core gives 468
+   to 617 mVpp over codes 22 to 31, 3.4 to 4.0% a code. The running current is still 1.5 to 2.2
+   times the silent one, so the swing rises by 3.4 to 9% a code near the threshold rather than
+   in proportion to the current. The codes that start slowly from off (15 to 18 on the low core
+   at tt) read 302 to 464 mVpp 100 ns after enable, below the threshold, so the search meets the
+   threshold and not the onset. With the varactor one instance a finger the low core at tt gives
+   509, 569, 605 and 636 mVpp at codes 17 to 20 (run finger_tt), still rising with the code.
+   At fast_hot the swing at the held code sits close to 650 mVpp if the threshold lies at the top
+   of its window.
+
+High core's code 31 at slow_cold
+   With the same 26.6 ohm return the drawn high core gave only 382 to 457 mVpp over codes 22 to
+   27 at slow_cold, 13 to 17 mVpp a code, which points to about 510 mVpp at code 31 (run
+   after_slow_cold, stopped at code 27 by the bench's time limit). A copy of the high core with
+   24.0 ohm gave 572 mVpp at code 31 at slow_cold in the reduced macro, so the high core now has
+   its own return of l=33 um (21.6 ohm at slow_cold, 25.6 ohm at fast_hot). At fast_hot it gives
+   522, 593, 632, 663 and 692 mVpp at codes 20 to 24 with code 19 at 231 mVpp 50 ns after enable
+   (runs high33_fast_hot), at tt 505 to 633 mVpp over codes 21 to 27 (run high33_tt), and at
+   slow_cold 479 to 566 mVpp over codes 25 to 31, 2.4 to 3.3% a code (run high33_slow_cold). At
+   1.32 V and vtune 1.1 V at tt, one code above the code that the search would hold, the peak vce
+   reads 1.328 V on the low core at code 22 and 1.293 V on the high core at code 24, and both
+   swings are within 1% of their 100 ns value 50 ns after enable (runs vce_tt_low and
+   vce33_tt_high).
