@@ -14,8 +14,8 @@ import decks  # noqa: E402
 import rawfile  # noqa: E402
 import vco_measure  # noqa: E402
 
-# low and high core, from the nominal macro runs at 1.2, 1.08 and 1.32 V (schematic)
-HELD = {"tt": (22, 25), "slow_cold": (26, 29), "fast_hot": (21, 22)}
+# low and high core, from the nominal macro runs at 1.2, 1.08 and 1.32 V (drawn cells extracted)
+HELD = {"tt": (21, 24), "slow_cold": (23, 27), "fast_hot": (21, 23)}
 
 
 def main():
