@@ -10,7 +10,8 @@ remit choke_emit 0 {2*3.14159265*2.8e9*1.5n/10}
 * bias and output path
 * The core sits in the macro's own bias path, ref_bias, bias_dac, replica and band_switch at a
 * fixed code, with ef_buffer and the detector on its collector, so it runs at the current and
-* swing that the search holds. Each deck's code is the code held at tt (macro bench, drawn cells extracted).
+* swing that the search holds. Each deck's code is the code held at tt (macro bench, drawn
+* cells extracted).
 .include ../cells/ref_bias.spice
 .include ../cells/bias_dac.spice
 .include ../cells/replica.spice
