@@ -4,7 +4,7 @@
 * ps = 2*(wf*(ng/2+1) + 0.68u + (ng/2-1)*0.38u), pd = ng*(wf + 0.38u)
 
 * core device
-* 40 emitters, near 0.1 mA an emitter at the trimmed code
+* 40 emitters, 0.07 to 0.08 mA an emitter at the held code while silent
 xq1 col base e gnd npn13G2 Nx=10
 xq2 col base e gnd npn13G2 Nx=10
 xq3 col base e gnd npn13G2 Nx=10

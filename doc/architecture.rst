@@ -97,13 +97,15 @@ off, and a start-up waits only for the selected base to charge from the replica'
 The emitter returns to ground and the collector to vcc through chokes, so no tail device needs
 headroom at cold. The replica runs four emitters, a tenth of the core's 40, and the base
 voltage that it makes sets the core's DC current. The emitter return holds the average current
-near that value while the oscillation builds. It is an rsil resistor of 19.3 ohm at slow_cold,
-21.4 ohm at tt and 22.9 ohm at fast_hot, in series with the choke's 2.6 ohm, while the replica
+near that value while the oscillation builds. It is an rsil resistor of 21.7 ohm at slow_cold,
+24.0 ohm at tt and 25.7 ohm at fast_hot, in series with the choke's 2.6 ohm, while the replica
 copies 12 ohm, so the core runs below ten times the replica's current. rsil's positive
-temperature coefficient puts the most return where the core is strongest. An rppd return of the
-same slow_cold value let the current run away at fast_hot to about 870 mVpp at every code, and a
-larger rppd left the DAC too little range at slow_cold (see the design failures). The divider
-ratio of 0.4 keeps the collector-emitter swing low for a given swing at out.
+temperature coefficient puts the most return where the core is strongest. The return must drop
+about as much as the emitter's peak swing, or the base-emitter junction rectifies, the average
+current grows with the swing and only limiting holds the amplitude. The drawn cores did that with
+21.4 ohm at tt, and 26.6 ohm left the high core at code 31 at slow_cold (see the design
+failures). The divider ratio of 0.4 keeps the collector-emitter swing low for a given swing at
+out.
 
 The varactor's gate faces the coil through the coil-side block and sits at vtune through an
 rppd. Its source and drain face the base through the base-side block and sit at vfix, 0.2 V
