@@ -627,7 +627,10 @@ Review of the fourth cut
 The fourth cut was reproduced at tt, run with the four drawn cells extracted and at crossings
 that the project's list leaves out, and read trial by trial. The review then covered the changed
 plan for extraction, crossings, current and CPU time (K-R rows). Rows whose fix belongs to the
-crossings are left open here and kept in signoff/pending.
+crossings are left open here and kept in signoff/pending. The fixes below change sizes, wiring,
+the build and the benches, but no block, connection or operating mode of the plan, so they were
+not reviewed again. Figures of the macro are from runs with the four drawn cells extracted and
+merged, with the varactor grouped by drawn cell unless the row says per finger.
 
 .. list-table::
    :header-rows: 1
@@ -652,15 +655,25 @@ crossings are left open here and kept in signoff/pending.
      - On extraction the bands separate (overlap -1.7 MHz at tt with the varactor grouped by
        cell). The low core's gate node carries 275 fF to ground and 156 fF to its source and
        drain node.
-     - @@K2
-     - @@K2run
+     - The varactor cells are drawn without the PCell's gate ring and strapped at both poly ends,
+       which leaves 213 and 75 fF on the low core's gate (146 and 81 fF on the high core's). The
+       tank coils moved to 5.27 and 4.46 nH to place the bands on the extracted cores.
+     - macro with the drawn cells extracted: overlap 171.7, 192.8 and 133.2 MHz at tt, slow_cold
+       and fast_hot; low core bottom 2454.0, 2398.2 and 2533.0 MHz; high core top 3093.6, 3047.6
+       and 3141.9 MHz.
    * - K3
      - high
      - On extraction the amplitude stops rising with the code (780 to 818 mVpp over codes 17 to
        24 at tt per finger), so the search finds the onset, and at fast_hot the held swing is
        757 mVpp.
-     - @@K3
-     - @@K3run
+     - The emitter return's drop was smaller than the emitter's peak swing, so the junction
+       rectified. The fourth cut's drawn cells already softened once the gate wiring changed, and
+       the return went from 21.4 to 24.0 ohm at tt. The swing now rises with the code at every
+       corner. Two plan targets stay open with their figures: 656 mVpp held at fast_hot (650) and
+       2.7% over the code below on the high core at slow_cold (3%).
+     - onset bench before and after (design failures); macro held and below, low core 559 and 534,
+       487 and 469, 656 and 623 mVpp, high core 534 and 510, 469 and 457, 600 and 564 mVpp at
+       tt, slow_cold and fast_hot; per finger 636 and 605 mVpp at tt, 712 and 662 at fast_hot.
    * - K4
      - high
      - At ss, 1.08 V, -40 C with bcs passives the low core covers 2778 to 3082 MHz with a hard
@@ -679,8 +692,9 @@ crossings are left open here and kept in signoff/pending.
      - medium
      - The macro reads 10.68 mA at tt, 3% under the limit, and up to 11.40 mA over the samples,
        because the running core draws about twice its DC bias.
-     - @@K6
-     - @@K6run
+     - The longer return holds the running current lower. The current bench gives each block's
+       share from a transient.
+     - macro idd 8.76 mA at tt on the extracted cells; samples in the README; current bench at tt.
    * - K7
      - medium
      - core_edge biases the core at 9.3 mA with 1520 mVpp at out, so the drawn cores' rows are
@@ -688,25 +702,31 @@ crossings are left open here and kept in signoff/pending.
      - core_edge now runs each core in the macro's own bias and output path (ref_bias,
        bias_dac, replica, band_switch, ef_buffer and the detector) at a fixed code near the one
        held at tt.
-     - @@K7run
+     - core_edge at the three corners in the cells' own configurations (README).
    * - K8
      - medium
      - One macro run takes 725 CPU-seconds on the schematic and 1627 on the extracted cells at
        tt, so CI would exceed 3 CPU-hours.
-     - @@K8
-     - @@K8run
+     - Every drawn cell is merged, and the macro bench integrates with the trapezoidal rule, which
+       also reads the band bottoms truer. An extracted run still takes more than 8 CPU-minutes at
+       tt and slow_cold, and the figure stands in signoff/pending.
+     - macro CPU time on the extracted cells: 655, 747 and 513 s at tt, slow_cold and fast_hot.
    * - K9
      - low
      - Band edges are read 50 to 65 ns after the enable, while the gate still recovers from the
        start-up's pull of about 88 mV, so they sit 2.4 to 4 MHz above the settled value.
-     - @@K9
-     - @@K9run
+     - Not changed in the macro. The edge_settle bench measures the difference, which the README
+       states beside the band edges.
+     - edge_settle on the schematic at tt, low core at vtune 1.1 V: 2479.0 MHz at 50 to 65 ns and
+       2474.4 MHz after 700 ns, 4.5 MHz.
    * - K10
      - low
      - phase_noise runs at code 31, and at slow_cold its idle-tank estimate reads a loaded Q of
        0.12 on the high core.
-     - @@K10
-     - @@K10run
+     - The idle collector has no tank resonance, so the old Q was meaningless. The estimate is now
+       taken on the running core at the code held at each corner, from the energy in the coils
+       over the power the core delivers, and a loaded Q outside 2 to the coils' own Q fails the row.
+     - phase_noise at the three corners (README).
    * - K-R1
      - high
      - With a matched replica the weakest crossing needs about 6.6 mA at code 31, while the
@@ -724,8 +744,9 @@ crossings are left open here and kept in signoff/pending.
    * - K-R3
      - medium
      - A second transient for the start-ups at vtune 1.1 V saves only about 9%.
-     - @@KR3
-     - @@KR3run
+     - Not taken. The 400 ns wait runs at the step ceiling and holds about a tenth of the time
+       points, so a second transient would save less than the trapezoidal rule did.
+     - macro time points: 416111 in all at tt, about 44000 in the wait.
    * - K-R4
      - medium
      - Code 31 at the hot wcs crossing carries more current than fast_hot holds and still gives
