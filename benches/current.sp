@@ -3,8 +3,8 @@ samtrimvco supply current of each block at the held code, each core at vtune 0.1
 .include ../cells/samtrimvco.spice
 
 .param core_high=0 vtune_set=0.1
-* codes held at tt (macro bench, schematic)
-.param code_low=22 code_high=25
+* codes held at tt (macro bench, drawn cells extracted)
+.param code_low=21 code_high=24
 .param code={code_low + core_high*(code_high - code_low)}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}

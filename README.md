@@ -22,63 +22,69 @@ at the crossings of the specification's ranges in `doc/crossings.rst`.
 
 ## Status
 
-This is the fourth cut. The emitter return is rsil, the divider ratio is 0.4, the tank coils are
-5.35 and 4.05 nH, and every trial of the search starts its core from off. With these changes
-every row of the specification that the whole-macro and pushing benches judge is met at tt,
-slow_cold and fast_hot on the schematic, and over the ten mismatch samples at tt. All four cells
-that are to be drawn are drawn (DRC clean, LVS matched, simulated from extraction in their own
-configurations), but the macro still simulates their schematics. The model, the agreement bench,
-the logic's bench, reset test and flow, the planted faults of the model and logic and the
-datasheet are not built yet. Every row that is not met, every part not yet built and the open
-items of the reviews and crossings are in `signoff/pending`, which CI prints.
+This is the fifth cut: the fourth cut closed on its drawn cells. The macro configuration now
+simulates the two cores, band_switch and bias_dac on their extracted netlists, merged by the
+build (`layout/merge_devices.py`) into one instance for each group of parallel devices, with the
+varactor one instance a drawn RF cell. The cores' varactor cells are drawn without their gate
+ring, the emitter return is 24.0 ohm of rsil at tt, the tank coils are 5.27 and 4.46 nH, and the
+macro bench integrates with the trapezoidal rule. Every row of the specification that the macro
+and pushing benches judge is met on the extracted cells at tt, slow_cold and fast_hot and over
+the ten mismatch samples at tt. The model, the agreement bench, the logic's bench, reset test and
+flow, the planted faults of the model and logic and the datasheet are not built yet, and the
+crossings were not run on this cut. Every row that is not met, every part not yet built and the
+open items of the reviews and crossings are in `signoff/pending`, which CI prints.
 
 ## Results
 
-The figures below are from the schematic, from `signoff sim` runs of the macro and pushing
-benches on this cut (macro step ceiling of 9 ps). The clean-clone CI run (`.ci/run` on commit
-e04c064 with an empty HOME on 8 cores) gave the same worst value for every row and took 2063 s of
-wall time against the aim of 30 minutes, 1831 s of it in the models configuration. The macro runs at 1.2, 1.08 and 1.32 V at tt,
-slow_cold and fast_hot, and at 1.32 V at tt and slow_cold for the peak vce, and pushing at the
-codes that the macro holds there.
+The extracted figures are from `signoff sim` runs of the macro, pushing and phase_noise benches
+with the four drawn cells extracted and merged, on this cut. The schematic figures beside them
+are from `signoff sim ... macro --schematic` runs of the same design (named s_tt, s_slow_cold and
+s_fast_hot); the schematic no longer sets the design, because the cores are sized on their
+extracted netlists. The macro runs at 1.2, 1.08 and 1.32 V at tt, slow_cold and fast_hot, and at
+1.32 V at tt and slow_cold for the peak vce.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| function (cores trimmed) | at least 2 | 2 | 2 | 2 |
-| band_bottom, MHz | at most 2600 | 2483.2 | 2433.4 | 2572.5 |
-| band_top, MHz | at least 3000 | 3234.6 | 3183.1 | 3298.5 |
-| overlap, MHz | at least 40 (stretch 80) | 91.8 | 122.3 | 47.7 |
-| startup, ns | at most 50 | 29.5 | 25.3 | 39.8 |
-| amplitude, mVpp | at least 400 | 531.7 | 463.0 | 567.5 |
-| vce_peak at 1.32 V, V | at most 1.5 | 1.344 | 1.321 | 1.377 |
-| supply_pushing, MHz/V | at most 40 | 34.5 | 24.4 | 26.8 |
-| current, mA | at most 11 (tt) | 10.68 | 11.49 | 11.33 |
-| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -114.4 | -115.1 | -114.7 |
+| Row | Limit | tt, extracted | tt, schematic | slow_cold, extracted | slow_cold, schematic | fast_hot, extracted | fast_hot, schematic |
+|---|---|---|---|---|---|---|---|
+| function (cores trimmed) | at least 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| band_bottom, MHz | at most 2600 | 2454.0 | 2486.3 | 2398.2 | 2428.6 | 2533.0 | 2571.9 |
+| band_top, MHz | at least 3000 | 3093.6 | 3095.9 | 3047.6 | 3046.3 | 3141.9 | 3157.4 |
+| overlap, MHz | at least 40 (stretch 80) | 171.7 | 210.2 | 192.8 | 239.6 | 133.2 | 170.1 |
+| startup, ns | at most 50 | 35.0 | 27.1 | 30.8 | 23.0 | 37.3 | 34.7 |
+| amplitude, mVpp | at least 400 | 533.0 | 520.0 | 469.4 | 463.6 | 599.8 | 581.0 |
+| vce_peak at 1.32 V, V | at most 1.5 | 1.333 | not run | 1.316 | not run | 1.360 | 1.352 |
+| supply_pushing, MHz/V | at most 40 | 13.0 | not run | 19.7 | not run | 24.5 | not run |
+| current, mA | at most 11 (tt) | 8.76 | 10.50 | 9.71 | 10.93 | 9.10 | 9.93 |
+| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | PN_TT | not run | PN_SC | not run | PN_FH | not run |
 
-amplitude_mismatch reads 484.9 to 567.8 mVpp over its ten samples at tt, so every sample holds.
-The codes held over the samples are 21 to 24 on the low core and 23 to 27 on the high core, and
-the macro's current over them reads 9.94 to 11.40 mA (the current row is judged on the nominal
-run alone). The phase-noise row comes from `signoff sim` runs of the phase_noise bench on the
-schematic at the three corners, at the held codes of the table below and vtune 0.6 V, after the
-bench was changed to read the loaded Q on the running core. The loaded Q read 3.49 and 3.55 at
-tt, 3.66 and 3.73 at slow_cold and 3.38 and 3.48 at fast_hot (low and high core), and at every
-corner the high core gives the worse estimate. The CI run of the earlier bench, at code 31 from
-the idle tank, gave -112.7, -107.1 and -115.5 dBc/Hz.
+amplitude_mismatch reads 507.6 to 549.4 mVpp over its ten samples at tt on the extracted cells,
+so every sample holds (worst sample 6). The codes held over the samples are 20 to 22 on the low
+core and 22 to 26 on the high core, the overlap reads 168.0 to 177.0 MHz, and the macro's current
+reads 8.43 to 9.31 mA (the current row is judged on the nominal run alone). The pushing bench's
+null run reads 0.0007, 2.25 and 1.62 MHz/V at tt, slow_cold and fast_hot. With the varactor one
+instance a finger (`-D cores=merged_finger`), a stated check on the tank's loss, the macro holds
+codes 19 and 20 at tt with 636 and 584 mVpp, each 5.0 to 5.4% above the code below, and codes 18
+and 19 at fast_hot with 712 and 655 mVpp (24.0 ohm return).
 
-| Macro figure | tt | slow_cold | fast_hot |
+| Macro figure, extracted | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| held codes, low and high core | 22, 25 | 26, 29 | 21, 22 |
-| low core band, MHz | 2483.2 to 2877.1 | 2433.4 to 2832.0 | 2572.5 to 2931.2 |
-| high core band, MHz | 2785.3 to 3234.6 | 2709.7 to 3183.1 | 2883.5 to 3298.5 |
-| low core, swing at the held code and one below in the search, mVpp | 556.3, 532.7 | 495.9, 481.1 | 650.5, 616.6 |
-| high core, same, mVpp | 531.2, 507.3 | 462.4, 450.2 | 567.6, 527.9 |
-| start-up at vtune 0.1 V, low and high core, ns | 29.5, 28.9 | 25.3, 23.6 | 39.5, 39.8 |
-| start-up at vtune 1.1 V, low and high core, ns | 23.7, 26.1 | 20.9, 24.7 | 28.6, 28.2 |
-| CPU time of one run, s | 690 | 924 | 601 |
+| held codes, low and high core | 21, 24 | 23, 27 | 21, 23 |
+| low core band, MHz | 2454.0 to 2830.3 | 2398.2 to 2786.7 | 2533.0 to 2877.9 |
+| high core band, MHz | 2658.6 to 3093.6 | 2593.9 to 3047.6 | 2744.7 to 3141.9 |
+| low core, swing at the held code and one below in the search, mVpp | 559.1, 534.3 | 486.8, 468.8 | 656.2, 622.6 |
+| high core, same, mVpp | 533.6, 510.5 | 469.0, 456.5 | 600.1, 564.1 |
+| CPU time of one run, s | 655 | 747 | 513 |
 
 The held code is one above the lowest code that clears the threshold 50 ns after its core's
-enable, so the swing one code below the held code also clears. The cores clear near 510 to
-530 mVpp at tt, above the detector window of 430 to 500 mVpp, because the detector lags a start
-from off (see `signoff/pending`).
+enable, so the swing one code below the held code also clears. The swing rises by 2.7 to 5.5% a
+code around the held code. The plan's window of 430 to 650 mVpp at the held code is left by
+6 mVpp on the low core at fast_hot, and the high core at slow_cold rises by 2.7% against the
+plan's 3% (see `signoff/pending`). The band edges are read 50 to 65 ns after the enable, while
+the start-up still pulls the varactor gate below vtune; at tt the low core's bottom read that way
+sits 4.5 MHz above its settled value (edge_settle bench, schematic).
+
+CPU time of the macro bench on the extracted cells is 513 to 747 s at the three corners and 655 to
+809 s over the samples, and 731, 840 and 611 s on the schematic (tt, slow_cold, fast_hot). The
+pushing bench takes 416 to 520 s a corner. CI_TIMES
 
 Block figures, each from its own bench at the corner named (`signoff sim`, schematic). The dac
 rows are from this cut. The ref_bias, ef_buffer and detector rows are from the third cut and were
