@@ -158,8 +158,8 @@ foreach side 0 1
   let resistors = onoise_r.xdut.rtank_$core^2 + onoise_r.xdut.rcol_$core^2 + onoise_r.xdut.remit_$core^2
   let resistors = resistors + onoise_n.xdut.x{$core}.xre.nr1^2 + onoise_n.xdut.x{$core}.xrfix.nr1^2 + onoise_n.xdut.x{$core}.xrg.nr1^2
   let resistors = resistors + onoise_n.xdut.x{$core}.xlevel.nr1^2
-  let resistors = resistors + onoise_r.xdut.x{$core}.xc1.r1^2 + onoise_r.xdut.x{$core}.xc2.r1^2 + onoise_r.xdut.x{$core}.xcb.r1^2
-  let resistors = resistors + onoise_r.xdut.x{$core}.xcb1.r1^2 + onoise_r.xdut.x{$core}.xcb2.r1^2 + onoise_r.xdut.x{$core}.xhold.r1^2
+  * the capacitors' 55 mohm leads are left out of the sum, because the drawn cores split some of
+  * them into units under other names, and next to the coils' 9 ohm they move f by under 1%
   let noise_factor = onoise_spectrum^2/resistors
   set noise_factor = $&noise_factor
 

@@ -11,6 +11,7 @@ import sys
 from collections import OrderedDict
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+TWO_TERMINAL = {"cap_cmim", "rsil", "rppd", "rhigh"}
 AREAS = ("as", "ad", "ps", "pd")
 
 # kit defaults for a device given with as=0 (sg13g2_moslv_mod.lib)
@@ -119,6 +120,24 @@ def canonical(params, leave_out=()):
     return tuple(sorted(items))
 
 
+def device_key(model, nodes):
+    """Model and nets of a device that is not merged, with a two-terminal device's ends in either order."""
+    if len(nodes) <= 3 and model.lower() in TWO_TERMINAL:
+        nodes = sorted(nodes[:2]) + list(nodes[2:])
+    return model.lower(), tuple(nodes)
+
+
+def schematic_names(schematic_text):
+    """Schematic instance names of each device key, in the schematic's order."""
+    names = {}
+    for line in logical_lines(schematic_text):
+        if line.lower().startswith("x"):
+            name, nodes, model, _ = instance(line)
+            if model.lower() not in MOS:
+                names.setdefault(device_key(model, nodes), []).append(name)
+    return names
+
+
 def number(x):
     return f"{x:.6g}"
 
@@ -131,7 +150,7 @@ def merge(extracted_text, schematic_text, per_finger=False):
     if not any(line.lower().startswith(".ends") for line in lines):
         raise NetlistError("no .ends in the extracted netlist")
 
-    kept, groups, dropped = [], OrderedDict(), 0
+    kept, groups, dropped, others = [], OrderedDict(), 0, {}
     for line in lines:
         lead = line[:1].lower()
         if not line or lead == "*" or line.lower().startswith((".subckt", ".ends")):
@@ -148,6 +167,7 @@ def merge(extracted_text, schematic_text, per_finger=False):
             raise NetlistError(f"unexpected line: {line!r}")
         name, nodes, model, params = instance(line)
         if model.lower() not in MOS:
+            others.setdefault(device_key(model, nodes), []).append(len(kept))
             kept.append(line)
             continue
         if len(nodes) != 4:
@@ -168,6 +188,20 @@ def merge(extracted_text, schematic_text, per_finger=False):
         else:
             key = ("plain", model.lower(), nodes, canonical(params))
         groups.setdefault(key, []).append((name, model, nodes, params))
+
+    # a device drawn as exactly the schematic's devices takes their names, so that benches can
+    # probe it; one drawn as several units keeps Magic's names
+    names = schematic_names(schematic_text)
+    taken = {instance(line)[0].lower() for line in kept if line[:1].lower() == "x"}
+    for key, places in others.items():
+        wanted = names.get(key, [])
+        if len(wanted) != len(places):
+            continue
+        for place, name in zip(places, wanted):
+            old_name = kept[place].split()[0]
+            if name.lower() in taken and name.lower() != old_name.lower():
+                raise NetlistError(f"schematic name {name} is already an extracted instance")
+            kept[place] = name + kept[place][len(old_name):]
 
     merged = []
     for key, members in groups.items():

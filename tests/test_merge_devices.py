@@ -19,7 +19,7 @@ def read(name):
 def devices(text):
     found = {}
     for line in text.splitlines():
-        if line.startswith("X"):
+        if line[:1] in "xX" and line.strip():
             name, nodes, model, params = merge_devices.instance(line)
             found[name] = (nodes, model, params)
     return found
@@ -73,6 +73,25 @@ class Groups(unittest.TestCase):
         for line in ("Cw0 gate gnd 2.7539e-13", "Cw1 gate sd 1.5597e-13", "Rfloat0 net_1 0 1e15"):
             self.assertIn(line, self.text)
         self.assertTrue(self.text.rstrip().endswith(".ends core"))
+
+
+class Names(unittest.TestCase):
+    def test_devices_drawn_as_in_the_schematic_take_its_names(self):
+        schematic = read("merge_core_schematic.spice") + read("merge_names_schematic.spice")
+        found = devices(merge_devices.merge(read("merge_core.spice"), schematic)[0])
+        self.assertIn("xq1", found)
+        self.assertIn("xq2", found)
+        self.assertEqual(found["xq1"][0], ["col", "base", "sd", "gnd"])
+        # a resistor's ends may come in either order
+        self.assertIn("xfeed", found)
+        self.assertEqual(found["xfeed"][0], ["base", "col", "gnd"])
+
+    def test_units_that_the_schematic_draws_as_one_keep_their_names(self):
+        schematic = read("merge_core_schematic.spice") + read("merge_names_schematic.spice")
+        found = devices(merge_devices.merge(read("merge_names.spice"), schematic)[0])
+        self.assertIn("X1", found)
+        self.assertIn("X2", found)
+        self.assertNotIn("xblock", found)
 
 
 class PerFinger(unittest.TestCase):

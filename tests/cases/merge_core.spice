@@ -17,6 +17,7 @@ X12 gnd gnd gnd gnd sg13_lv_nmos ad=0.68p pd=4.68u as=0.4n ps=2m w=2u l=2u pre_l
 X13 col base sd gnd npn13g2 nx=10
 X14 col base sd gnd npn13g2 nx=10
 X15 col sd cap_cmim l=44.06u w=44.06u
+X16 base col gnd rppd l=2u w=1u b=0
 Cw0 gate gnd 2.7539e-13
 Cw1 gate sd 1.5597e-13
 Rfloat0 net_1 0 1e15
