@@ -54,7 +54,7 @@ extracted netlists. The macro runs at 1.2, 1.08 and 1.32 V at tt, slow_cold and 
 | vce_peak at 1.32 V, V | at most 1.5 | 1.333 | not run | 1.316 | not run | 1.360 | 1.352 |
 | supply_pushing, MHz/V | at most 40 | 13.0 | not run | 19.7 | not run | 24.5 | not run |
 | current, mA | at most 11 (tt) | 8.76 | 10.50 | 9.71 | 10.93 | 9.10 | 9.93 |
-| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | PN_TT | not run | PN_SC | not run | PN_FH | not run |
+| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -114.9 | not run | -116.4 | not run | -115.4 | not run |
 
 amplitude_mismatch reads 507.6 to 549.4 mVpp over its ten samples at tt on the extracted cells,
 so every sample holds (worst sample 6). The codes held over the samples are 20 to 22 on the low
@@ -63,7 +63,10 @@ reads 8.43 to 9.31 mA (the current row is judged on the nominal run alone). The 
 null run reads 0.0007, 2.25 and 1.62 MHz/V at tt, slow_cold and fast_hot. With the varactor one
 instance a finger (`-D cores=merged_finger`), a stated check on the tank's loss, the macro holds
 codes 19 and 20 at tt with 636 and 584 mVpp, each 5.0 to 5.4% above the code below, and codes 18
-and 19 at fast_hot with 712 and 655 mVpp (24.0 ohm return).
+and 19 at fast_hot with 712 and 655 mVpp (24.0 ohm return). The phase-noise estimate is taken on
+the running core at the held codes and vtune 0.6 V, from a loaded Q of 3.94 and 4.02 at tt, 4.27
+and 4.35 at slow_cold and 3.73 and 3.84 at fast_hot (low and high core), and the high core gives
+the worse estimate at every corner.
 
 | Macro figure, extracted | tt | slow_cold | fast_hot |
 |---|---|---|---|
