@@ -90,8 +90,8 @@ CPU time of the macro bench on the extracted cells is 513 to 747 s at the three 
 pushing bench takes 416 to 520 s a corner. CI_TIMES
 
 Block figures, each from its own bench at the corner named (`signoff sim`, schematic). The dac
-rows are from this cut. The ref_bias, ef_buffer and detector rows are from the third cut and were
-not run again after the cores and band_switch changed.
+rows are from the fourth cut and the ref_bias, ef_buffer and detector rows from the third, and
+none was run again on this cut.
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
