@@ -104,8 +104,10 @@ none was run again on this cut.
 | follower gain at 480 mVpp | 0.803 | 0.645 | 0.826 | ef_buffer |
 | detector trip at out through the follower, mVpp | 499.0 | 460.1 | 490.8 | detector |
 
-Supply current of each block from the current bench on the schematic at tt, with each core at its
-held code (22 and 25) and averaged from 400 to 450 ns after its enable. The sum of the blocks
+Supply current of each block from the current bench on the fourth cut's schematic at tt (21.4 ohm
+return, coils of 5.35 and 4.05 nH), with each core at the code it held then (22 and 25), averaged
+from 400 to 450 ns after its enable. The bench was not run on this cut's extracted cells (see
+`signoff/pending`); the whole macro reads 8.76 mA there at tt. The sum of the blocks
 agrees with the supply source within 0.42 to 0.62%.
 
 | Block, mA | low core, vtune 0.1 V | low core, vtune 1.1 V | high core, vtune 0.1 V | high core, vtune 1.1 V |
