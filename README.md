@@ -87,7 +87,14 @@ sits 4.5 MHz above its settled value (edge_settle bench, schematic).
 
 CPU time of the macro bench on the extracted cells is 513 to 747 s at the three corners and 655 to
 809 s over the samples, and 731, 840 and 611 s on the schematic (tt, slow_cold, fast_hot). The
-pushing bench takes 416 to 520 s a corner. CI_TIMES
+pushing bench takes 416 to 520 s a corner. The clean-clone CI run (`.ci/run` on commit 2cd591a,
+with an empty HOME on 8 cores) gave the same figure for every row as the runs above, ended
+SIGNOFF OPEN on the macro configuration with only the model's and the logic's six rows failing,
+and took 1766 s of wall time against the aim of 30 minutes, 1675 s of it in the macro
+configuration. Its simulations took 11821 CPU-seconds by ngspice's own count (10599 in the macro
+bench's fifteen runs, 1125 in pushing, 98 in core_edge), and the machine's counters gave about
+12700 CPU-seconds for the whole run with some other work beside it, so CI is over its budget of
+3 CPU-hours (see `signoff/pending`).
 
 Block figures, each from its own bench at the corner named (`signoff sim`, schematic). The dac
 rows are from the fourth cut and the ref_bias, ef_buffer and detector rows from the third, and
@@ -127,24 +134,21 @@ agrees with the supply source within 0.42 to 0.62%.
 
 | Drawn cell | Area, um2 | Extracted row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| band_switch | 1184.5 | steering on-resistance, ohm (at most 100) | 47.5 | 69.3 | 35.1 |
+| band_switch | 1184.5 | steering on-resistance, ohm (at most 100) | 47.5 | 69.3 | 35.0 |
 | bias_dac | 5571.3 | smallest code step, uA (at least 2.5) | 4.57 | 4.33 | 4.79 |
-| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | 2456.9 | 2391.6 | 2546.4 |
-| vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | 3127.7 | 3082.3 | 3159.7 |
+| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | 2450.1 | 2389.7 | 2530.1 |
+| vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | 3090.1 | 3045.2 | 3136.7 |
 
-The figures of band_switch and bias_dac come from `signoff run` on their own configurations,
-which ended SIGNOFF PASS on extracted capacitance at the three corners. The cores' figures come
-from `signoff sim` runs of the core_edge bench on the extracted cores at the three corners. That
-bench runs each core with ideal coils in the macro's own bias and output path (ref_bias, bias_dac,
-replica, band_switch, ef_buffer and the detector) at the code held at tt, 22 for the low core and 25
-for the high core. There the low core ran at 9.13, 8.78 and 9.42 mA with 757, 648 and 868 mVpp at
-out (tt, slow_cold, fast_hot), and the high core at 8.61, 8.11 and 9.69 mA with 684, 559 and
-838 mVpp. On the schematic at tt the same bench gave 2488.2 MHz, 8.54 mA and 714 mVpp for the low
-core and 3232.0 MHz, 6.28 mA and 529 mVpp for the high core. The earlier bench, which biased the
-core from a fixed replica into an ideal follower sink, gave 2447.3 to 2542.7 MHz and 3038.4 to
-3140.4 MHz. The cells' pictures are `doc/layout_*.png`. The bias_dac configuration also plants
-two faults from `tests/faults/` in a copy of the project: one unit of the DAC array drawn in the
-wrong bit, which LVS catches, and two code ports swapped in the subcircuit, which the smallest-step row catches.
+The drawn cells' figures come from the clean-clone CI run, where each cell's own configuration
+ended SIGNOFF PASS on its merged extracted netlist at the three corners. The cores' bench,
+core_edge, runs each core with ideal coils in the macro's own bias and output path (ref_bias,
+bias_dac, replica, band_switch, ef_buffer and the detector) at the code held at tt, 21 for the
+low core and 24 for the high core. There the low core ran at 6.41, 6.35 and 6.84 mA with 657,
+534 and 779 mVpp at out (tt, slow_cold, fast_hot), and the high core at 5.59, 5.54 and 5.75 mA
+with 531, 429 and 629 mVpp. The cells' pictures are `doc/layout_*.png`. The bias_dac
+configuration also plants two faults from `tests/faults/` in a copy of the project: one unit of
+the DAC array drawn in the wrong bit, which LVS catches, and two code ports swapped in the
+subcircuit, which the smallest-step row catches.
 
 ## Tools
 
