@@ -585,8 +585,54 @@ and about 1.5 to 1.8 Vpp at out and the varactor's range closes. The high core m
 this bench is not the trimmed code, so the swings are larger than the macro's. These are listed as
 open. The other block benches were not run again at the crossings after this change.
 
+Drawn cores in the macro's bias path
+------------------------------------
+
+The core_edge bench now runs each drawn core in the macro's own bias and output path at the code
+held at tt (21 on the low core and 24 on the high core), so it shows the trimmed core rather than
+a fixed bias. ``make crossings-drawn`` ran it on the merged extracted cores of this cut (gate wiring
+without the RF cells' ring, 24.0 ohm return, coils of 5.27 and 4.46 nH). Each cell gives MHz,
+mVpp at out and the core's current in mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vco_core_low at vtune 1.1 V
+     - vco_core_high at vtune 0.1 V
+   * - ss_cold_low_bcs
+     - 2720.6, 712, 9.71
+     - 3261.0, 712, 10.44
+   * - ss_hot_low_wcs
+     - silent
+     - silent
+   * - ss_hot_low_bcs
+     - 2545.9, 673, 5.94
+     - 3177.8, 536, 5.14
+   * - ff_hot_low_bcs
+     - 2529.7, 691, 6.38
+     - 3138.0, 567, 5.53
+   * - ff_hot_low_wcs
+     - silent
+     - silent
+   * - ff_cold_high_bcs
+     - 2708.9, 821, 11.88
+     - 3201.9, 831, 12.64
+   * - ff_cold_high_wcs
+     - 2371.9, 655, 7.26
+     - 3013.7, 540, 6.29
+   * - ss_cold_high_wcs
+     - 2390.9, 646, 6.81
+     - 3045.6, 520, 5.88
+
+The low core misses its row at both bcs crossings at -40 C (2720.6 and 2708.9 MHz), where the core
+runs at 10 to 12 mA and 710 to 830 mVpp at a code that holds 560 mVpp at tt, and both cores are
+silent at both hot crossings with wcs passives at these codes. A search holds other codes there,
+so these are the bench's figures, not the macro's. Both breaks are the ones that the review of the
+fourth cut found (K4 and K5) and stay open.
+
 Not run
 -------
 
-The macro has not been run at any crossing. It is not a block's shortest bench, and the blocks'
-own benches above already break at several crossings.
+The macro has not been run at any crossing, on the schematic or on the extracted cells. The
+other block benches were not run at the crossings on this cut.
