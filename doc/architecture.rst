@@ -294,7 +294,9 @@ a fixed gate resistance for each instance and a netlist of single fingers would 
 of the drawn cell's gate resistance. The junction areas and perimeters of a group are summed as
 the kit's model reads them (Magic puts a net's whole area on its first finger and leaves the
 others at zero, which the model then fills in) and shared equally among the cells. Every
-capacitor, resistor and npn13G2 is kept as Magic writes it. The merged netlists in
+capacitor, resistor and npn13G2 is kept as Magic writes it, and takes the schematic's instance
+name where the schematic has exactly as many devices of that kind on those nets, so that benches
+can probe it by that name. The merged netlists in
 ``build/merged/`` are what the cells' own configurations sign off through their ``extracted``
 keys.
 
