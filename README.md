@@ -170,4 +170,8 @@ Pass the tests (measurement scripts and the logic testbench):
 Block benches run one corner each, for example `make detector CORNER=slow_cold`, and
 `make crossings BENCH=dac` runs one bench at every crossing. `make crossings-drawn` runs each drawn
 core's own bench on its extracted layout at every crossing. `make layout` draws the four drawn
-cells into build/layout and `make layout-images` renews their pictures in doc/. CI is `.ci/run`.
+cells into build/layout, `make merged` extracts them with Magic and merges their parallel devices
+into build/merged, and `make layout-images` renews their pictures in doc/. `make merged-finger`
+writes the cores with the varactor one instance a finger, which
+`signoff sim signoff/samtrimvco.toml macro -D cores=merged_finger --corner tt --samples 0` runs as a
+check on the tank's loss. CI is `.ci/run`.
