@@ -184,7 +184,7 @@ def merge(extracted_text, schematic_text, per_finger=False):
             cell = (model.lower(), value(params["l"]), finger)
             if cell not in cells:
                 raise NetlistError(f"rf device with no drawn cell in the schematic: {line!r}")
-            key = ("rf", model.lower(), nodes, canonical(params, AREAS))
+            key = ("rf", model.lower(), nodes, canonical(params, AREAS), cell)
         else:
             key = ("plain", model.lower(), nodes, canonical(params))
         groups.setdefault(key, []).append((name, model, nodes, params))
@@ -214,7 +214,7 @@ def merge(extracted_text, schematic_text, per_finger=False):
         fingers_each = int(value(params.get("ng", "1")))
         fingers = fingers_each * len(members)
         finger = value(params["w"]) / fingers_each
-        per_cell = 1 if per_finger else cells[(model.lower(), value(params["l"]), round(finger, 12))]
+        per_cell = 1 if per_finger else cells[key[4]]
         if fingers % per_cell:
             raise NetlistError(f"{fingers} fingers of {name} do not make whole cells of {per_cell}")
         count = fingers // per_cell
