@@ -85,6 +85,8 @@ benches and is not a signoff cell.
      - clk, rst_n, start, sel, cmp, en, code_in[4:0], load, code[4:0], done, pass, run
 
 The top level has the ports iref, vtune, sel, en, code4..code0, clk, cmp, out, vcc and gnd.
+iref takes a 20 uA reference current from the bench, the value that every bench uses, and out
+drives the divider input, modelled as 100 fF of cap_cmim, for which the figures hold.
 Benches drive code[4:0] and take cmp through kit sg13g2 standard cells at transistor level, and
 run the trim logic in ngspice with d_cosim and Icarus.
 
@@ -115,8 +117,9 @@ for vtune from 0.1 to 1.1 V, and the frequency falls with vtune. No varactor ter
 DC node with vcc. The gate resistor is sized to add less than a tenth of the coil's loss at the
 trim point, and the tuning port's time constant follows from it (varactor bench).
 
-The trim runs one core at a time with vtune at 0.1 V, the top of each sub-band, where the swing
-is smallest. The tester's enable enters the logic, and the logic's run drives the macro's en, so
+The trim runs in production at 27 C and 1.2 V, one core at a time with vtune at 0.1 V, the top
+of each sub-band, where the swing is smallest. The part then runs over the whole supply and
+temperature range on the codes that it holds. The tester's enable enters the logic, and the logic's run drives the macro's en, so
 run is en except during a search, when it holds the core off for the first OFF_CYCLES periods of
 every trial. The trial's code is applied at its start, while the core is off. Each trial lasts
 WAIT_CYCLES + 2 clock periods, and the comparator evaluates two periods before its end. At the

@@ -29,7 +29,9 @@ varactor one instance a drawn RF cell. The cores' varactor cells are drawn witho
 ring, the emitter return is 24.0 ohm of rsil at tt, the tank coils are 5.27 and 4.46 nH, and the
 macro bench integrates with the trapezoidal rule. Every row of the specification that the macro
 and pushing benches judge is met on the extracted cells at tt, slow_cold and fast_hot and over
-the ten mismatch samples at tt. The model, the agreement bench, the logic's bench, reset test and
+the ten mismatch samples at tt, with the search run at each corner itself. A part is searched
+once, at 27 C and 1.2 V, and a code searched there fails the amplitude and start-up rows at
+105 C. The model, the agreement bench, the logic's bench, reset test and
 flow, the planted faults of the model and logic and the datasheet are not built yet, and the
 crossings were not run on this cut. Every row that is not met, every part not yet built and the
 open items of the reviews and crossings are in `signoff/pending`, which CI prints.
