@@ -627,12 +627,14 @@ mVpp at out and the core's current in mA.
 
 The low core misses its row at both bcs crossings at -40 C (2720.6 and 2708.9 MHz), where the core
 runs at 10 to 12 mA and 710 to 830 mVpp at a code that holds 560 mVpp at tt, and both cores are
-silent at both hot crossings with wcs passives at these codes. A search holds other codes there,
-so these are the bench's figures, not the macro's. Both breaks are the ones that the review of the
+silent at both hot crossings with wcs passives at these codes. The macro bench on the extracted
+cells at ss_hot_low_wcs, with its own search, holds code 31, the top of the DAC, on both cores,
+and the high core stays silent there too (0.12 mVpp), while the low core reaches 282 mVpp. Both breaks are the ones that the review of the
 fourth cut found (K4 and K5) and stay open.
 
 Not run
 -------
 
-The macro has not been run at any crossing, on the schematic or on the extracted cells. The
+The macro has been run at one crossing, ss_hot_low_wcs, on the extracted cells. It has not been
+run at the other crossings. The
 other block benches were not run at the crossings on this cut.
