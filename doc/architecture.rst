@@ -41,7 +41,7 @@ benches and is not a signoff cell.
      - Ports
    * - vco_core_low, vco_core_high
      - four npn13G2 with ten emitters each, cap_cmim divider (C1 collector to emitter, C2
-       emitter to ground, C1/(C1+C2) = 0.4), rsil emitter resistor in series with the external
+       emitter to ground, C1/(C1+C2) = 0.4), rppd emitter resistor in series with the external
        choke, tuning branch from the coil through a cap_cmim block, an inversion-mode
        sg13_lv_nmos varactor in the kit's RF variant (24 instances of 40/0.3 um in four fingers
        in the low core, 26 in the high core, bulk on the substrate) and a base-side cap_cmim
@@ -63,8 +63,8 @@ benches and is not a signoff cell.
        its gate, with a series switch for each bit between units and shields
      - iref, code4..code0, idac, gnd
    * - replica
-     - self-cascode PMOS mirror of idac (1 to 6) into a diode-connected npn13G2 with four
-       emitters on a 120 ohm rppd
+     - self-cascode PMOS mirror of idac (1 to 7) into a diode-connected npn13G2 with four
+       emitters on a 120 ohm rsil return
      - idac, vbias, vcc, gnd
    * - ref_bias
      - cascoded NMOS copy of iref, 20 to 1 PMOS mirror into 1 kohm of rppd with 40 pF of
@@ -99,14 +99,26 @@ off, and a start-up waits only for the selected base to charge from the replica'
 The emitter returns to ground and the collector to vcc through chokes, so no tail device needs
 headroom at cold. The replica runs four emitters, a tenth of the core's 40, and the base
 voltage that it makes sets the core's DC current. The emitter return holds the average current
-near that value while the oscillation builds. It is an rsil resistor of 21.7 ohm at slow_cold,
-24.0 ohm at tt and 25.7 ohm at fast_hot, in series with the choke's 2.6 ohm, while the replica
-copies 12 ohm, so the core runs below ten times the replica's current. rsil's positive
-temperature coefficient puts the most return where the core is strongest. The return must drop
-about as much as the emitter's peak swing, or the base-emitter junction rectifies, the average
-current grows with the swing and only limiting holds the amplitude. The drawn cores did that with
-21.4 ohm at tt, and 26.6 ohm left the high core at code 31 at slow_cold (see the design
-failures). The divider ratio of 0.4 keeps the collector-emitter swing low for a given swing at
+near that value while the oscillation builds. It is an rppd resistor of 24.0 ohm at tt in
+series with the choke's 2.6 ohm, while the replica copies 12 ohm, so the core runs below ten
+times the replica's current. The return must drop about as much as the emitter's peak swing, or
+the base-emitter junction rectifies, the average current grows with the swing and only limiting
+holds the amplitude.
+
+A code is searched once, at 27 C, and must hold from -40 to 105 C. The transconductance at a
+given current falls as 1/T, so the bias makes the core's current at a held code rise about as the
+absolute temperature does. The replica's 120 ohm return is rsil (+3100 ppm/K) and the core's is
+rppd (+170 ppm/K), so the base voltage follows rsil and the core's current follows the ratio of
+the two, about +0.3%/K, from 0.83 of its 27 C value at -40 C to 1.24 at 105 C. The npn replica's
+own Vbe cancels the core's, as both run near the same current density. The loop gain and the
+settled swing at a held code then stay close to their 27 C values over the range, and a cold
+core, which would otherwise run strongest, runs at less current, which holds its peak Vce and its
+band bottom down.
+
+The replica's mirror of 1 to 7 sets the DAC's full scale. At the trim condition the core is
+weakest on ss transistors with wcs passives, and the full scale is set there, so that the search
+finds a clearing code below 31 with a code to spare for the held margin. The same core at code
+31 gives about 555 mVpp on the high core and 632 mVpp on the low core at 27 C and 1.2 V. The divider ratio of 0.4 keeps the collector-emitter swing low for a given swing at
 out.
 
 The varactor's gate faces the coil through the coil-side block and sits at vtune through an
@@ -184,6 +196,12 @@ Budgets
    * - core current at a held code, 1.08 to 1.32 V
      - within 2%
      -
+   * - core current at a held code, -40 and 105 C against 27 C
+     - 0.83 and 1.24, about proportional to absolute temperature
+     -
+   * - swing at a code held from 27 C and 1.2 V, -40 to 105 C, 1.08 to 1.32 V
+     - 430 mVpp or more, start-up within 50 ns, on tt, ss and ff
+     - amplitude 400 mVpp, start-up 50 ns
    * - detector threshold at out
      - 430 to 500 mVpp over corners, crossings and mismatch
      - amplitude 400 mVpp at every vtune
