@@ -16,10 +16,9 @@ xc1 col e cap_cmim w=44.06u l=44.06u
 xc2 e gnd cap_cmim w=53.97u l=53.97u
 
 * emitter return
-* rsil, 21.7 ohm at slow_cold, 24.0 ohm at tt and 25.7 ohm at fast_hot, 2.6 ohm more with the
-* choke. its positive temperature coefficient adds return where the core is strong. the drawn
-* cores limited at fast_hot with 21.4 ohm at tt, and 26.6 ohm held code 31 at slow_cold
-xre e emit gnd rsil w=10u l=33.0u b=0
+* rppd, 24.0 ohm at tt and 2.6 ohm more with the choke, nearly flat over temperature.
+* short and 30 um wide, because it carries up to 9 mA
+xre e emit gnd rppd w=30u l=2.5u b=0
 
 * tuning branch
 xcb1 coil gate cap_cmim w=126.4u l=126.4u

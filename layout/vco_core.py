@@ -177,27 +177,26 @@ rect("tm1", 0.3, 34.0, 8.0, 40.0)
 pin("tm2pin", "col", 0.3, 34.0, 4.9, 40.0)
 
 # emitter return and the emit port on the bottom edge
-# The rsil body is turned to run along x, so that it fits in the strip under the devices.
-# Its bar contacts take the whole 10 um width, and each end gets a 5 um Metal1 pad full of vias.
-RETURN_Y = 2.4
-RETURN_LEFT = 59.0
-RETURN_WIDTH = 10.0
-RETURN_LENGTH = 33.0
-return_right = RETURN_LEFT + RETURN_LENGTH
-return_top = RETURN_Y + RETURN_WIDTH
-place("rsil", {"w": f"{RETURN_WIDTH:g}u", "l": f"{RETURN_LENGTH:g}u"}, return_right, RETURN_Y, rotation=1)
-rect("m1", 53.0, RETURN_Y, RETURN_LEFT - 0.1, return_top)
-stack(53.0, RETURN_Y, RETURN_LEFT - 0.8, 15.0, 1, 4)
-rect("m1", return_right + 0.1, RETURN_Y, return_right + 6.0, return_top)
-stack(return_right + 0.8, RETURN_Y, return_right + 6.0, return_top, 1, 7)
-rect("tm2", 62.0, 0.0, return_right + 6.0, return_top)
+# The rppd body lies across the strip, so the current runs over its whole 30 um width from
+# the emit pad below it to the emitter strap above it.
+RETURN_X = 57.0
+RETURN_Y = 7.2
+RETURN_WIDTH = 30.0
+RETURN_LENGTH = 2.5
+PAD_TOP = 6.4
+return_right = RETURN_X + RETURN_WIDTH
+return_top = RETURN_Y + RETURN_LENGTH
+place("rppd", {"w": f"{RETURN_WIDTH:g}u", "l": f"{RETURN_LENGTH:g}u", "b": "0"}, RETURN_X, RETURN_Y)
+rect("m1", RETURN_X, 2.4, return_right, RETURN_Y - 0.13)
+stack(RETURN_X, 2.4, return_right, PAD_TOP, 1, 7)
+rect("tm2", RETURN_X, 0.0, return_right, PAD_TOP)
+stack(RETURN_X, return_top + 0.13, return_right, 19.0, 1, 4)
 pin("tm2pin", "emit", 62.0, 0.0, 82.0, 3.0)
 
 # emitter onto c1's bottom plate and c2's top plate
-# The TopMetal1 strap starts clear of the return's right pad, which sits 1.6 um below it.
 stack(51.0, 14.0, 146.0, 19.0, 4, 5)
 rect("m5", 45.0, 14.0, 51.0, 19.0)
-stack(max(100.0, return_right + 9.0), 14.0, 146.0, 19.0, 5, 6)
+stack(101.0, 14.0, 146.0, 19.0, 5, 6)
 rect("tm1", 146.0, 14.0, 153.0, 19.0)
 
 # base onto the bypass's top plate and the base-side block's bottom plate
