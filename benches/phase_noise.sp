@@ -57,8 +57,9 @@ btemp kelvin 0 v=temper+273.15
 set num_threads=1
 
 * held codes
-* The codes that the macro bench holds at each corner (drawn cells extracted) are listed here by the
-* corner's temperature and supply, and must be renewed when the cores change. A corner that is
+* The codes that the macro bench's search holds at 27 C and 1.2 V on each corner's process and
+* passives (drawn cells extracted) are listed here by the corner's temperature and supply, and
+* must be renewed when the cores change. A corner that is
 * not listed stops the run, so it prints no estimate.
 op
 let celsius = v(kelvin) - 273.15
@@ -66,16 +67,16 @@ let supply = v(vdd)
 set code_low = 0
 set code_high = 0
 if abs(celsius - 27) < 0.5 & abs(supply - 1.2) < 0.005
-  set code_low = 21
-  set code_high = 24
+  set code_low = 19
+  set code_high = 21
 end
 if abs(celsius + 40) < 0.5 & abs(supply - 1.08) < 0.005
-  set code_low = 23
-  set code_high = 27
+  set code_low = 26
+  set code_high = 29
 end
 if abs(celsius - 105) < 0.5 & abs(supply - 1.32) < 0.005
-  set code_low = 21
-  set code_high = 23
+  set code_low = 18
+  set code_high = 16
 end
 if $code_low = 0
   echo no held code is listed for $&celsius C and $&supply V

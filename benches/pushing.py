@@ -14,8 +14,9 @@ import decks  # noqa: E402
 import rawfile  # noqa: E402
 import vco_measure  # noqa: E402
 
-# low and high core, from the nominal macro runs at 1.2, 1.08 and 1.32 V (drawn cells extracted)
-HELD = {"tt": (21, 24), "slow_cold": (23, 27), "fast_hot": (21, 23)}
+# low and high core, searched by the macro bench at 27 C and 1.2 V on each corner's process and
+# passives (drawn cells extracted)
+HELD = {"tt": (19, 21), "slow_cold": (26, 29), "fast_hot": (18, 16)}
 
 
 def main():

@@ -107,18 +107,19 @@ holds the amplitude.
 
 A code is searched once, at 27 C, and must hold from -40 to 105 C. The transconductance at a
 given current falls as 1/T, so the bias makes the core's current at a held code rise about as the
-absolute temperature does. The replica's 120 ohm return is rsil (+3100 ppm/K) and the core's is
-rppd (+170 ppm/K), so the base voltage follows rsil and the core's current follows the ratio of
-the two, about +0.3%/K, from 0.83 of its 27 C value at -40 C to 1.24 at 105 C. The npn replica's
-own Vbe cancels the core's, as both run near the same current density. The loop gain and the
-settled swing at a held code then stay close to their 27 C values over the range, and a cold
-core, which would otherwise run strongest, runs at less current, which holds its peak Vce and its
-band bottom down.
+absolute temperature does. The replica's 120 ohm return is rsil (+3100 ppm/K, 94 ohm at -40 C and
+148 ohm at 105 C) and the core's is a short, wide rppd (23.9 ohm at -40 C and 24.2 ohm at
+105 C), so the base voltage follows rsil. The core runs at about half the replica's current
+density, and the Vbe difference adds a small PTAT term. At DC the core's current at a held code
+moves from 0.83 of its 27 C value at -40 C to 1.19 at 105 C. The loop gain and the settled swing
+at a held code then stay close to their 27 C values over the range, and a cold core, which would
+otherwise run strongest, runs at less current, which holds its peak Vce and its band bottom
+down.
 
-The replica's mirror of 1 to 7 sets the DAC's full scale. At the trim condition the core is
-weakest on ss transistors with wcs passives, and the full scale is set there, so that the search
-finds a clearing code below 31 with a code to spare for the held margin. The same core at code
-31 gives about 555 mVpp on the high core and 632 mVpp on the low core at 27 C and 1.2 V. The divider ratio of 0.4 keeps the collector-emitter swing low for a given swing at
+The replica's mirror of 1 to 7 sets the DAC's full scale. The passives set the code more than
+the transistors do, and at the trim condition the core is weakest with wcs passives, on ss and
+on ff transistors alike, so the full scale is set there, with the search finding a clearing code
+below 31 and a code to spare for the held margin. The divider ratio of 0.4 keeps the collector-emitter swing low for a given swing at
 out.
 
 The varactor's gate faces the coil through the coil-side block and sits at vtune through an
@@ -149,7 +150,8 @@ compares once more. The held code is one above the lowest code that cleared, so 
 confirmation and every later start-up clear with a code of margin, and pass says whether that
 last comparison cleared it. A start from off at the lowest clearing code crosses the threshold
 close to the comparison, and a confirmation there failed at fast_hot (see the design failures).
-A search that ends on 29 or higher holds 31.
+A search that ends on 29 or higher holds 31, and one that ends on 30 or 31, which leaves no
+code of margin, reports pass low.
 
 Both codes reset to 16, the first trial's code, because the replica mirror's gate takes over
 100 ns to come up from code 0, which would spoil the first comparison. code, done and pass each
@@ -197,7 +199,7 @@ Budgets
      - within 2%
      -
    * - core current at a held code, -40 and 105 C against 27 C
-     - 0.83 and 1.24, about proportional to absolute temperature
+     - 0.83 and 1.19 at DC, about proportional to absolute temperature
      -
    * - swing at a code held from 27 C and 1.2 V, -40 to 105 C, 1.08 to 1.32 V
      - 430 mVpp or more, start-up within 50 ns, on tt, ss and ff

@@ -759,3 +759,65 @@ merged, with the varactor grouped by drawn cell unless the row says per finger.
        the corners.
      - The 20% budget applies to the DC current at one code on the dac bench.
      - dac bench at the crossings, not run on this cut.
+
+Review of the temperature-tracking bias
+---------------------------------------
+
+A part is searched once, at 27 C and 1.2 V, and holds its codes over the whole range. The plan
+was changed for that: the core's emitter return became rppd, the replica's return rsil, and the
+replica's mirror 1 to 7. A reviewer who had no part in the change read the specification and the
+changed plan, computed the bias from the kit's devices and estimated the swing by hand. The
+runs named below hold each core at the codes that the macro's search holds at 27 C and 1.2 V
+(tt 19 and 21, ss with wcs passives 26 and 29, ff with bcs passives 18 and 16) and start it from
+off at every crossing of -40 and 105 C with 1.08 and 1.32 V, drawn cells extracted (experiment
+decks held_tt, held_ss_w and held_ff_b, outside the project).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - P1
+     - high
+     - A flat loop gain holds the swing in units of VT, so at -40 C a held code was estimated to
+       give 0.88 of its 27 C swing, under 400 mVpp at 1.08 V near a 430 mVpp threshold.
+     - No change. The runs show a smaller loss at 1.32 V (the high core at tt 522 mVpp at -40 C
+       against 539 at 27 C). At 1.08 V the follower sets the swing, and the lowest figures are
+       436.5 mVpp (tt, high core) and 444.7 mVpp (ss, low core).
+     - held_tt, held_ss_w; the macro bench's held crossings.
+   * - P2
+     - high
+     - rsil rises 13.5% at wcs and the 24 ohm rppd 7.1%, so ss with bcs passives was estimated
+       to be weaker per code than ss with wcs, and rsil at bcs with rppd at wcs weaker still.
+     - No change. The search holds 18 and 17 on ss with bcs passives and 26 and 29 with wcs,
+       because the capacitors and the npn corner weigh more. The kit moves both resistors in one
+       section, so the split case is no corner of it.
+     - macro search at 27 C and 1.2 V on ss and ff with both passive corners.
+   * - P3
+     - high
+     - A search that ends on 30 holds 31, its lowest clearing code, with no margin, and can still
+       pass.
+     - The logic reports pass low when the search ends on 30 or 31.
+     - trim_logic_tb, every threshold position on both cores.
+   * - P4
+     - medium
+     - The core current rises 1.19 times at 105 C, not 1.24, so the held code's start-up margin
+       was estimated to be gone.
+     - Budget corrected to 1.19. The slowest start-up at 105 C is 40.5 ns (ff, high core,
+       1.08 V).
+     - held_ff_b, held_tt, held_ss_w.
+   * - P5
+     - low
+     - A larger full scale eats the replica mirror's 0.10 V at -40 C and 1.08 V.
+     - Met at slow_cold with 0.103 V at code 31 and 894 uA in the replica. The crossings were
+       not run.
+     - dac bench at slow_cold.
+   * - P6
+     - low
+     - The plan gave rppd +170 ppm/K, the current ratio 1.24 at 105 C and equal current densities.
+     - Text corrected: 23.9 to 24.2 ohm from -40 to 105 C, 1.19, and the core at about half the
+       replica's density.
+     - resistor op at three temperatures.

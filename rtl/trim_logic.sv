@@ -35,6 +35,7 @@ module trim_logic #(
     logic [2:0]            bit_index;
     logic [COUNT_BITS-1:0] count;
     logic                  cmp_sampled;
+    logic                  no_margin;
     logic                  quiet;
 
     logic [1:0][4:0] core_code;
@@ -88,6 +89,7 @@ module trim_logic #(
             core_code <= {2{5'b10000}};
             core_done <= '0;
             core_pass <= '0;
+            no_margin <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -116,8 +118,11 @@ module trim_logic #(
                             bit_index       <= bit_index - 1'b1;
                         end else begin
                             // The held code is one above the lowest that cleared, so that the
-                            // confirmation and later start-ups clear with a code of margin.
+                            // confirmation and later start-ups clear with a code of margin. A
+                            // search that ends on 30 or 31 has no code above it to spare, so
+                            // that part fails.
                             core_code[core] <= kept_code >= 5'd29 ? 5'd31 : kept_code + 5'd2;
+                            no_margin       <= kept_code >= 5'd30;
                             state           <= CONFIRM;
                         end
                     end
@@ -128,7 +133,7 @@ module trim_logic #(
                         count <= count + 1'b1;
                     end else begin
                         count           <= '0;
-                        core_pass[core] <= cmp_sampled;
+                        core_pass[core] <= cmp_sampled && !no_margin;
                         core_done[core] <= 1'b1;
                         state           <= IDLE;
                     end

@@ -126,7 +126,8 @@ module trim_logic_tb;
         int expected;
         search(what, core);
         expected = held_code(core);
-        check_outputs(what, core, expected, 1'b1, clears(core, expected));
+        // a part whose lowest clearing code is 31 has no code of margin and fails
+        check_outputs(what, core, expected, 1'b1, clears(core, expected) && lowest_clearing(core) < 31);
     endtask
 
     task automatic set_threshold_between(input int core, input int trial);
