@@ -450,3 +450,19 @@ High core's code 31 at slow_cold
    reads 1.328 V on the low core at code 22 and 1.293 V on the high core at code 24, and both
    swings are within 1% of their 100 ns value 50 ns after enable (runs vce_tt_low and
    vce33_tt_high).
+
+Drive at a held code falls with temperature
+   A part is searched once, at 27 C and 1.2 V. With the core's return on rsil and the replica's
+   on rppd, the core current at a held code fell when hot, because rsil's +3100 ppm/K added
+   return to the core alone, and the transconductance at a given current fell as 1/T besides.
+   The low and high cores at codes 21 and 24, held at tt, gave 295 and 286 mVpp with 90% of the
+   swing after 103 and 94 ns at 105 C and 1.32 V on tt (run base_tt of an experiment deck that
+   starts each core from off at fixed codes, drawn cells extracted), and at ss with wcs passives
+   at 105 C the macro's own search held 31 and left the high core silent. The two returns are
+   now swapped, the core's to rppd and the replica's to rsil, so the core current rises with
+   temperature. At the same codes the cores gave 624 and 600 mVpp after 39.5 and 35.5 ns at
+   105 C and 551 mVpp after 33.5 ns on the low core at -40 C, both at 1.32 V (run A_tt, the
+   return as a copy of the merged cores). The DAC's full scale had been set at slow_cold, where
+   the ss core is strongest, and not at the trim condition, so the replica's mirror went from
+   1 to 6 to 1 to 7. With wcs passives on ss at code 31 the high core then gave 556 mVpp at 27 C
+   and 1.2 V and 568 mVpp at 105 C and 1.08 V (run B_ssw).
