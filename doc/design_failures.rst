@@ -466,3 +466,12 @@ Drive at a held code falls with temperature
    the ss core is strongest, and not at the trim condition, so the replica's mirror went from
    1 to 6 to 1 to 7. With wcs passives on ss at code 31 the high core then gave 556 mVpp at 27 C
    and 1.2 V and 568 mVpp at 105 C and 1.08 V (run B_ssw).
+
+Band bottom with bcs passives after the return swap
+   With the core current rising with temperature, the low core at bcs passives runs at 8 to
+   10 mA and 700 to 820 mVpp at code 19, and its swing pulls the varactor off its largest
+   capacitance. At 5.27 nH its band bottom read 2616.2, 2615.3, 2604.8 and 2603.6 MHz at
+   ss_cold_low_bcs, ss_hot_low_bcs, ff_hot_low_bcs and ff_cold_high_bcs (core_edge on the
+   extracted core, make crossings-drawn). 5.37 nH gave 2599.3, 2598.3, 2588.2 and 2587.0 MHz, and
+   the coil is now 5.42 nH, which gives 2591.0, 2590.0, 2580.0 and 2578.8 MHz there and 2574.5 MHz
+   at fast_hot.
