@@ -57,7 +57,8 @@ build/layout/vco_core_%.gds: layout/vco_core.py
 layout-images: layout
 	CELLS="$(LAYOUT_CELLS)" $(KLAYOUT) -r layout/snapshot.py
 
-# main job: the nominal whole macro at one corner, without mismatch samples or the 1.32 V run
+# main job: the nominal whole macro at one corner with its held crossings, without mismatch samples
+# or the 1.32 V run
 macro: build
 	signoff sim $(CONFIG) macro --corner $(CORNER) --samples 0 --at vdd=$(VDD_$(CORNER))
 

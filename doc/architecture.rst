@@ -210,19 +210,36 @@ Benches
 -------
 
 Benches are plain ngspice decks in ``benches/``, with the signoff configuration in
-``signoff/samtrimvco.toml``. The whole-macro bench ``macro`` searches the low core and then the
-high core at vtune 0.1 V from the operating point, with the logic in d_cosim, whose run drives the
-macro's en through a kit buffer. Start-ups are timed from the macro's en. After both searches
-each core is started from off at its held code at vtune 0.1 V, then vtune moves to 1.1 V with
-both cores off, and after 400 ns (five time constants of the low core's gate) each core is
-started again. Each start-up gives its t90 and ends in a read window. The first trial of a
-search is not used as the start-up, because its code of 16 lies below the onset of oscillation
-at some corners. ``benches/post/vco_measure.py`` finds each search from the bench's start pulse
-and prints cores_trimmed, the band edges, overlap_mhz, t90_max_ns and each start-up's t90,
-amp_min_mvpp, vce_peak_v, idd_ma, both codes, the amplitude at the held code and one below it
-from the search's own trials, and the CPU time. The deck runs at reltol 1e-3, because the kit's
-RF varactor model halves the time step at the global 1e-4, with a time-step ceiling of 9 ps,
-because gear at a longer step damps a core that is just starting.
+``signoff/samtrimvco.toml``. The whole-macro bench ``macro`` (``benches/macro.py``) trims the macro
+as production does and then runs it on the codes that it holds, in two ngspice runs, because a
+d_cosim instance cannot serve a second analysis in one session. The search run
+(``macro_search.sp``) takes the corner's process, passives and mismatch sample at 27 C and 1.2 V.
+It searches the low core and then the high core at vtune 0.1 V from the operating point, with the
+logic in d_cosim, whose run drives the macro's en through a kit buffer, and the tester then
+selects each core and reads its code, done and pass. The hold run (``macro_hold.sp``) is at the
+corner's own temperature and supply and holds no logic. It drives the held codes onto
+code4..code0 and the enable onto en through kit sg13g2_buf_2 buffers, and sel through 200 ohm.
+Each core is started from off at vtune 0.1 V, then vtune moves to 1.1 V with both cores off, and
+after 400 ns (five time constants of the low core's gate) each core is started again. A start-up
+is read 100 to 115 ns after the enable, for its frequency, swing, peak vce and supply current, and
+its t90 is the time from the rise of the macro's en to 90% of the swing read there. The kit draws
+mismatch in the order of the instances, so both decks place the macro and its load first, and a
+sample keeps one draw in both runs.
+
+A nominal run at the corner's own supply also starts each core from off at vtune 0.1 V at every
+crossing of -40 and 105 C with 1.08 and 1.32 V other than the corner's own, with the corner's
+process and passives, and reads it 135 to 150 ns after the enable. These start-ups give
+held_amp_min_mvpp, held_t90_max_ns and held_vce_peak_v, the last at 1.32 V alone, and a line for
+each crossing and core. The 1.32 V runs of the vce_peak row and the mismatch samples leave them
+out.
+
+``benches/post/vco_measure.py`` takes the held codes, done and pass from the search run's
+read-out and the swing at the held code and one below it from the search's own trials, and
+checks that the hold run drives the same codes. It prints both codes and those swings,
+cores_trimmed, the band edges, overlap_mhz, t90_max_ns and each start-up's t90, amp_min_mvpp,
+vce_peak_v, idd_ma and the CPU time summed over both runs. The decks run at reltol 1e-3, because
+the kit's RF varactor model halves the time step at the global 1e-4, with the trapezoidal rule and
+a time-step ceiling of 9 ps.
 
 The bench ``pushing`` holds each core at the code that the macro bench holds at that corner, at
 vtune 0.6 V in runs of their own, at the corner's supply and 60 mV from it within 1.08 to 1.32 V,
@@ -253,9 +270,9 @@ logic's outputs are counted as the logic. The bench prints the sum against the s
 current, which must agree within 1%.
 
 ``edge_settle`` starts the low core from off at its code held at tt and vtune 1.1 V, and reads its
-frequency over the macro bench's window (50 to 65 ns after the enable) and again from 705 ns. The
-start-up pulls the varactor gate below vtune, and the gate recovers over a few hundred ns, so the
-macro bench's band bottom reads above the settled value by the difference printed here.
+frequency 50 to 65 ns after the enable and again from 705 ns. The start-up pulls the varactor gate
+below vtune, and the gate recovers over a few hundred ns, so a read soon after the enable sits
+above the settled value by the difference printed here.
 
 Parallel kit devices of one size (the RF varactor cells, the DAC's units and shields of a bit,
 the replica's output pairs) are one instance with m. ngspice then evaluates each group once, and

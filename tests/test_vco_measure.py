@@ -41,7 +41,7 @@ class Schedule:
 
     def waves(self):
         parts = {name: [] for name in ("time", "out", "mark", "sel", "en", "start", "vtune", "vce_low", "vce_high", "idd",
-                                       "done_a", "pass_a", "code0", "code1", "code2", "code3", "code4")}
+                                       "done_a", "pass_a", "vdd", "code0", "code1", "code2", "code3", "code4")}
         now, phase, started = 0.0, 0.0, None
         for piece in self.pieces:
             t = now + np.arange(0, piece["length"], STEP)
@@ -59,7 +59,7 @@ class Schedule:
             values = {"time": t, "mark": piece["mark"], "sel": piece["core"] * self.vdd, "en": piece["en"] * self.vdd,
                       "start": piece["start"] * self.vdd,
                       "vtune": piece["vtune"], "vce_low": low, "vce_high": high, "idd": piece["ma"] / 1e3,
-                      "done_a": piece["trimmed"] * self.vdd, "pass_a": piece["passed"] * self.vdd}
+                      "done_a": piece["trimmed"] * self.vdd, "pass_a": piece["passed"] * self.vdd, "vdd": self.vdd}
             for bit in range(5):
                 values[f"code{bit}"] = ((piece["code"] >> bit) & 1) * self.vdd
             for name, value in values.items():
@@ -77,36 +77,54 @@ SEARCHES = {
 
 def standard(order=(0, 1), t90=((20e-9, 25e-9), (30e-9, 35e-9)), amps=((520, 480), (610, 450)),
              vces=((1.2, 1.3), (1.25, 1.1)), idds=(5.0, 6.0), searches=SEARCHES, trial=100e-9):
-    """Searches at vtune 0.1 V, then a start-up of each core at 0.1 V and at 1.1 V, as macro.sp runs them.
+    """The search run and the hold run, as macro_search.sp and macro_hold.sp make them.
 
-    Each search starts at the middle of a 2 ns start pulse, on the first trial's edge.
+    Each search starts at the middle of a 2 ns start pulse, on the first trial's edge, and both searches are
+    followed by a read-out of each core. The hold run starts each core at vtune 0.1 V and then at 1.1 V.
     """
-    schedule = Schedule()
-    rates = {0: (2850.0, 2450.0), 1: (3100.0, 2700.0)}
+    search = Schedule()
     held = {core: searches[core][0][-1] for core in (0, 1)}
     for core in order:
         codes, trial_amps = searches[core]
-        schedule.add(19e-9, core, en=0, code=16, trimmed=0, vtune=0.1)
-        schedule.add(1e-9, core, en=0, code=16, trimmed=0, vtune=0.1, start=1)
-        schedule.add(1e-9, core, mvpp=trial_amps[0], code=codes[0], trimmed=0, vtune=0.1, start=1)
+        search.add(19e-9, core, en=0, code=16, trimmed=0, vtune=0.1)
+        search.add(1e-9, core, en=0, code=16, trimmed=0, vtune=0.1, start=1)
+        search.add(1e-9, core, mvpp=trial_amps[0], code=codes[0], trimmed=0, vtune=0.1, start=1)
         for index, (code, mvpp) in enumerate(zip(codes, trial_amps)):
             length = trial - 1e-9 if index == 0 else trial
-            schedule.add(length, core, mvpp=mvpp, code=code, trimmed=0, vtune=0.1)
-        schedule.add(3e-9, core, mvpp=amps[core][0], code=held[core], vtune=0.1)
+            search.add(length, core, mvpp=mvpp, code=code, trimmed=0, vtune=0.1)
+        search.add(3e-9, core, mvpp=amps[core][0], code=held[core], vtune=0.1)
+    for core in order:
+        search.add(3e-9, core, en=0, code=held[core], vtune=0.1)
+        search.add(7e-9, core, en=0, mark=2, code=held[core], vtune=0.1)
+
+    rates = {0: (2850.0, 2450.0), 1: (3100.0, 2700.0)}
+    hold = Schedule()
     for vtune, column, mark in ((0.1, 0, 1), (1.1, 1, 3)):
         for core in order:
             tau = t90[core][column] / np.log(10)
-            schedule.add(10e-9, core, en=0, mvpp=0, code=held[core], vtune=vtune)
-            schedule.add(100e-9, core, mhz=rates[core][column], mvpp=amps[core][column], tau=tau, code=held[core],
-                         vtune=vtune)
-            schedule.add(8e-9, core, mark=mark, mhz=rates[core][column], mvpp=amps[core][column], tau=tau,
-                         vce=vces[core][column], ma=idds[core], code=held[core], vtune=vtune)
+            hold.add(10e-9, core, en=0, mvpp=0, code=held[core], vtune=vtune)
+            hold.add(100e-9, core, mhz=rates[core][column], mvpp=amps[core][column], tau=tau, code=held[core],
+                     vtune=vtune)
+            hold.add(8e-9, core, mark=mark, mhz=rates[core][column], mvpp=amps[core][column], tau=tau,
+                     vce=vces[core][column], ma=idds[core], code=held[core], vtune=vtune)
+    return search, hold
+
+
+def crossing(supply, amps=(500, 450), t90=(20e-9, 30e-9), vces=(1.2, 1.3), codes=(11, 14), order=(0, 1)):
+    """A run at one crossing: each core from off at vtune 0.1 V, read 135 to 150 ns after its enable."""
+    schedule = Schedule(vdd=supply)
+    for core in order:
+        tau = t90[core] / np.log(10)
+        schedule.add(10e-9, core, en=0, code=codes[core], vtune=0.1)
+        schedule.add(135e-9, core, mvpp=amps[core], tau=tau, code=codes[core], vtune=0.1)
+        schedule.add(15e-9, core, mark=1, mvpp=amps[core], tau=tau, vce=vces[core], code=codes[core], vtune=0.1)
     return schedule
 
 
 class Figures(unittest.TestCase):
-    def measure(self, schedule):
-        return vco_measure.macro(schedule.waves())
+    def measure(self, runs):
+        search, hold = runs
+        return vco_measure.macro(search.waves(), hold.waves())
 
     def test_known_answers(self):
         figures = self.measure(standard())
@@ -158,34 +176,50 @@ class Figures(unittest.TestCase):
         self.assertEqual(vco_measure.windows(time, mark, 2), [(5.00001e-9, 15e-9)])
 
     def test_failed_trim_counts(self):
-        schedule = standard()
-        for piece in schedule.pieces:
-            if piece["core"] == 1:
-                piece["passed"] = 0
-        self.assertEqual(self.measure(schedule)["cores_trimmed"], 1)
+        for failing in (0, 1):
+            search, hold = standard()
+            for piece in search.pieces:
+                if piece["core"] == failing:
+                    piece["passed"] = 0
+            self.assertEqual(self.measure((search, hold))["cores_trimmed"], 1)
 
     def test_silent_core_gives_no_frequency(self):
-        schedule = standard()
-        for piece in schedule.pieces:
+        search, hold = standard()
+        for piece in hold.pieces:
             if piece["core"] == 0 and piece["mark"] == 1:
                 piece["mvpp"] = 0
-        figures = self.measure(schedule)
+        figures = self.measure((search, hold))
         self.assertEqual(figures["cores_trimmed"], 1)
         self.assertTrue(np.isnan(figures["f_low_min_mhz"]))
-
 
     def test_trial_length_follows_the_search(self):
         figures = self.measure(standard(trial=60e-9, t90=((20e-9, 25e-9), (22e-9, 24e-9))))
         self.assertAlmostEqual(figures["amp_low_below_mvpp"], 440, delta=2)
         self.assertAlmostEqual(figures["t90_max_ns"], 25, delta=0.75)
 
-    def test_code_change_outside_a_search(self):
-        schedule = standard()
+    def test_code_change_between_start_ups(self):
+        search, hold = standard()
         # a 1 ns zero where the code lines change from one held code to the other
-        index = next(i for i, piece in enumerate(schedule.pieces) if piece["mark"] == 3)
-        schedule.pieces.insert(index, dict(schedule.pieces[index - 1], length=1e-9, code=0))
-        figures = self.measure(schedule)
+        index = next(i for i, piece in enumerate(hold.pieces) if piece["mark"] == 3)
+        hold.pieces.insert(index, dict(hold.pieces[index - 1], length=1e-9, code=0))
+        figures = self.measure((search, hold))
         self.assertEqual((figures["code_low"], figures["code_high"]), (11, 14))
+
+    def test_hold_run_on_another_code_fails(self):
+        search, hold = standard()
+        for piece in hold.pieces:
+            if piece["core"] == 1 and piece["mark"] == 3:
+                piece["code"] = 15
+        with self.assertRaises(vco_measure.MeasureError):
+            self.measure((search, hold))
+
+    def test_codes_come_from_the_read_out(self):
+        search, hold = standard(order=(1, 0))
+        figures = self.measure((search, hold))
+        self.assertEqual((figures["code_low"], figures["code_high"]), (11, 14))
+        search.pieces = [piece for piece in search.pieces if not (piece["mark"] == 2 and piece["core"] == 1)]
+        with self.assertRaises(vco_measure.MeasureError):
+            self.measure((search, hold))
 
     def test_pulse_middles(self):
         time = np.arange(0, 50e-9, 0.1e-9)
@@ -199,27 +233,27 @@ class Figures(unittest.TestCase):
         self.assertEqual(vco_measure.pulse_middles(time, np.zeros(len(time)), 0.6), [])
 
     def test_missing_start_fails(self):
-        schedule = standard()
-        for piece in schedule.pieces:
+        search, hold = standard()
+        for piece in search.pieces:
             if piece["core"] == 1:
                 piece["start"] = 0
         with self.assertRaises(vco_measure.MeasureError):
-            self.measure(schedule)
+            self.measure((search, hold))
 
     def test_two_searches_for_one_core_fail(self):
-        schedule = standard()
-        for piece in schedule.pieces:
+        search, hold = standard()
+        for piece in search.pieces:
             piece["core"] = 0
         with self.assertRaises(vco_measure.MeasureError):
-            self.measure(schedule)
+            self.measure((search, hold))
 
     def test_search_without_done_fails(self):
-        schedule = standard()
-        for piece in schedule.pieces:
+        search, hold = standard()
+        for piece in search.pieces:
             if piece["core"] == 1:
                 piece["trimmed"] = 0
         with self.assertRaises(vco_measure.MeasureError):
-            self.measure(schedule)
+            self.measure((search, hold))
 
     def test_held_code_never_tried_gives_nan(self):
         searches = dict(SEARCHES)
@@ -227,6 +261,65 @@ class Figures(unittest.TestCase):
         figures = self.measure(standard(searches=searches))
         self.assertEqual(figures["code_low"], 1)
         self.assertTrue(np.isnan(figures["amp_low_below_mvpp"]))
+
+
+class Crossings(unittest.TestCase):
+    CODES = {0: 11, 1: 14}
+
+    def measure(self, runs):
+        return vco_measure.held({condition: schedule.waves() for condition, schedule in runs.items()}, self.CODES, 1.32)
+
+    def test_known_answers(self):
+        figures, rows = self.measure({
+            (-40, 1.08): crossing(1.08, amps=(520, 470), t90=(22e-9, 41e-9), vces=(1.6, 1.2)),
+            (105, 1.32): crossing(1.32, amps=(610, 560), t90=(18e-9, 26e-9), vces=(1.31, 1.44)),
+        })
+        self.assertAlmostEqual(figures["held_amp_min_mvpp"], 470, delta=2)
+        self.assertAlmostEqual(figures["held_t90_max_ns"], 41, delta=0.75)
+        # the 1.6 V peak is at 1.08 V, which the vce figure leaves out
+        self.assertAlmostEqual(figures["held_vce_peak_v"], 1.44, delta=1e-6)
+        self.assertEqual(len(rows), 4)
+        mvpp, t90, vce = rows[((-40, 1.08), 0)]
+        self.assertAlmostEqual(mvpp, 520, delta=2)
+        self.assertAlmostEqual(t90, 22, delta=0.75)
+        self.assertAlmostEqual(vce, 1.6, delta=1e-6)
+
+    def test_worst_in_both_orders(self):
+        first, _ = self.measure({
+            (-40, 1.32): crossing(1.32, amps=(430, 600), t90=(44e-9, 20e-9), vces=(1.38, 1.30)),
+            (105, 1.08): crossing(1.08, amps=(500, 480), t90=(25e-9, 30e-9), order=(1, 0)),
+        })
+        second, _ = self.measure({
+            (105, 1.08): crossing(1.08, amps=(600, 430), t90=(20e-9, 44e-9)),
+            (-40, 1.32): crossing(1.32, amps=(500, 480), t90=(25e-9, 30e-9), vces=(1.30, 1.38), order=(1, 0)),
+        })
+        for figures in (first, second):
+            self.assertAlmostEqual(figures["held_amp_min_mvpp"], 430, delta=2)
+            self.assertAlmostEqual(figures["held_t90_max_ns"], 44, delta=0.75)
+            self.assertAlmostEqual(figures["held_vce_peak_v"], 1.38, delta=1e-6)
+
+    def test_silent_core_gives_no_start_up(self):
+        figures, _ = self.measure({(105, 1.32): crossing(1.32, amps=(500, 0))})
+        self.assertTrue(np.isnan(figures["held_t90_max_ns"]))
+        self.assertLess(figures["held_amp_min_mvpp"], 1)
+
+    def test_bad_runs_fail(self):
+        one_window = crossing(1.32)
+        one_window.pieces = [piece for piece in one_window.pieces if piece["core"] == 0]
+        other_code = crossing(1.32, codes=(11, 15))
+        cases = {
+            "one window": {(105, 1.32): one_window},
+            "supply": {(105, 1.32): crossing(1.08)},
+            "code": {(105, 1.32): other_code},
+            "no 1.32 V run": {(105, 1.08): crossing(1.08)},
+        }
+        for case, runs in cases.items():
+            with self.subTest(case), self.assertRaises(vco_measure.MeasureError):
+                self.measure(runs)
+        waves = crossing(1.32).waves()
+        del waves["vdd"]
+        with self.assertRaises(vco_measure.MeasureError):
+            vco_measure.held({(105, 1.32): waves}, self.CODES, 1.32)
 
 
 class Pushing(unittest.TestCase):
@@ -290,46 +383,58 @@ class BadInput(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.script = os.path.join(POST, "vco_measure.py")
+        self.search, self.hold = (os.path.join(self.folder, name) for name in ("search.raw", "hold.raw"))
+        search, hold = standard()
+        write_raw(self.search, search.waves())
+        write_raw(self.hold, hold.waves())
 
     def command(self, *words):
         return subprocess.run([sys.executable, self.script, *words], capture_output=True, text=True)
 
+    def test_good_runs(self):
+        done = self.command("macro", self.search, self.hold)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("cores_trimmed = 2", done.stdout)
+
     def test_missing_file_fails(self):
-        done = self.command("macro", os.path.join(self.folder, "absent.raw"))
-        self.assertEqual(done.returncode, 1)
-        self.assertIn("error:", done.stderr)
+        for words in ((os.path.join(self.folder, "absent.raw"), self.hold), (self.search, os.path.join(self.folder, "absent.raw"))):
+            done = self.command("macro", *words)
+            self.assertEqual(done.returncode, 1)
+            self.assertIn("error:", done.stderr)
+        self.assertEqual(self.command("macro", self.search).returncode, 2)
 
     def test_garbled_file_fails(self):
         path = os.path.join(self.folder, "garbled.raw")
         with open(path, "wb") as stream:
             stream.write(b"Title: x\nNo. Variables: 3\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\nBinary:\n" + b"\0" * 16)
-        self.assertEqual(self.command("macro", path).returncode, 1)
+        self.assertEqual(self.command("macro", self.search, path).returncode, 1)
 
     def test_cut_file_fails(self):
-        path = os.path.join(self.folder, "cut.raw")
-        write_raw(path, standard().waves())
-        data = open(path, "rb").read()
-        open(path, "wb").write(data[: len(data) // 2])
-        self.assertEqual(self.command("macro", path).returncode, 1)
+        data = open(self.hold, "rb").read()
+        open(self.hold, "wb").write(data[: len(data) // 2])
+        self.assertEqual(self.command("macro", self.search, self.hold).returncode, 1)
 
     def test_missing_vector_fails(self):
-        path = os.path.join(self.folder, "short.raw")
-        waves = standard().waves()
-        del waves["vce_high"]
-        write_raw(path, waves)
-        done = self.command("macro", path)
-        self.assertEqual(done.returncode, 1)
-        self.assertIn("vce_high", done.stderr)
+        for path, run, vector in ((self.hold, standard()[1], "vce_high"), (self.search, standard()[0], "pass_a")):
+            waves = run.waves()
+            del waves[vector]
+            write_raw(path, waves)
+            done = self.command("macro", self.search, self.hold)
+            self.assertEqual(done.returncode, 1)
+            self.assertIn(vector, done.stderr)
+            search, hold = standard()
+            write_raw(self.search, search.waves())
+            write_raw(self.hold, hold.waves())
 
-    def test_log_without_time_fails(self):
-        path, log = os.path.join(self.folder, "good.raw"), os.path.join(self.folder, "run.log")
-        write_raw(path, standard().waves())
-        open(log, "w").write("no time here\n")
-        self.assertEqual(self.command("macro", path, log).returncode, 1)
-        open(log, "w").write("Total analysis time (seconds) = 12.5\n")
-        done = self.command("macro", path, log)
+    def test_logs_add_up_and_one_without_time_fails(self):
+        first, second = os.path.join(self.folder, "search.log"), os.path.join(self.folder, "hold.log")
+        open(first, "w").write("Total analysis time (seconds) = 12.5\n")
+        open(second, "w").write("no time here\n")
+        self.assertEqual(self.command("macro", self.search, self.hold, first, second).returncode, 1)
+        open(second, "w").write("Total analysis time (seconds) = 30\nTotal analysis time (seconds) = 7.25\n")
+        done = self.command("macro", self.search, self.hold, first, second)
         self.assertEqual(done.returncode, 0, done.stderr)
-        self.assertIn("cpu_s = 12.5", done.stdout)
+        self.assertIn("cpu_s = 49.75", done.stdout)
 
     def test_raw_round_trip(self):
         path = os.path.join(self.folder, "round.raw")

@@ -6,19 +6,29 @@ import subprocess
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent.parent
+ROOT = BENCHES.parent
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
-                   r"Unable to open input file|^Undefined parameter|no such command", re.M)
+                   r"Unable to open input file|^Undefined parameter|no such command|can not be reused", re.M)
 
 
 def compose(name, folder, params):
-    """The deck with signoff's header and netlist, the kit's standard cells and absolute includes."""
+    """The deck with signoff's header and netlist, the kit's standard cells and absolute includes.
+
+    $ROOT, which signoff fills in for its own decks, becomes the project's root here, in the deck and in
+    a copy of every included file that names it.
+    """
     lines = (BENCHES / name).read_text().split("\n")
     body = []
     for line in lines[1:]:
         match = re.match(r"\.include\s+(\S+)", line)
         if match:
-            line = f".include {(BENCHES / match[1]).resolve()}"
-        body.append(line)
+            path = (BENCHES / match[1]).resolve()
+            text = path.read_text()
+            if "$ROOT" in text:
+                path = folder / path.name
+                path.write_text(text.replace("$ROOT", str(ROOT)))
+            line = f".include {path}"
+        body.append(line.replace("$ROOT", str(ROOT)))
     cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     head = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}", f".include {cells}"]
     tail = [f".param {key}={value}" for key, value in params.items()]

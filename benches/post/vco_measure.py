@@ -1,9 +1,9 @@
 """Figures of the macro and pushing benches, from the raw files that their decks write.
 
-The deck marks its windows on the vector mark: 1 at the end of a start-up at vtune 0.1 V, 3 at the end
-of one at 1.1 V. Each search starts at the middle of a pulse on start, which the deck centres on a
-clock edge, and ends where done rises. sel, en, start and the logic lines are read against half the
-largest en level.
+The macro bench runs twice. The search run marks each read-out of a core's code, done and pass with 2 on
+the vector mark, and each search starts at the middle of a pulse on start, which the deck centres on a
+clock edge, and ends where done rises. The hold run marks the end of each start-up with 1 at vtune 0.1 V
+and 3 at 1.1 V. sel, en, start and the logic lines are read against half the largest en level.
 """
 
 import sys
@@ -138,18 +138,31 @@ def trials(time, code, done, logic, first, end, count=6):
     return found
 
 
-def macro(waves):
-    time, out, mark, sel, en, vtune = need(waves, "time", "out", "mark", "sel", "en", "vtune")
-    vce = dict(zip((0, 1), need(waves, "vce_low", "vce_high")))
-    idd, done, passed = need(waves, "idd", "done_a", "pass_a")
-    bits = need(waves, "code0", "code1", "code2", "code3", "code4")
+def logic_level(en):
     logic = 0.5 * float(en.max())
     if logic < 0.3:
         raise MeasureError("en never rises")
-    code = sum((bit > logic).astype(int) << index for index, bit in enumerate(bits))
+    return logic
+
+
+def code_lines(waves, logic):
+    bits = need(waves, "code0", "code1", "code2", "code3", "code4")
+    return sum((bit > logic).astype(int) << index for index, bit in enumerate(bits))
+
+
+def search(waves):
+    """{core: code, trimmed, held_mvpp, below_mvpp} from the search run.
+
+    code, done and pass are those that the tester reads after both searches. held_mvpp and below_mvpp are
+    the swings at the end of the last trial at the held code and at one below it, nan where the search
+    never tried that code.
+    """
+    time, out, mark, sel, en, start_line = need(waves, "time", "out", "mark", "sel", "en", "start")
+    done, passed = need(waves, "done_a", "pass_a")
+    logic = logic_level(en)
+    code = code_lines(waves, logic)
 
     # one search for each core, from each start pulse
-    (start_line,) = need(waves, "start")
     searches = {}
     for begin in pulse_middles(time, start_line, logic):
         core = int(level_at(time, sel, begin) > logic)
@@ -161,11 +174,51 @@ def macro(waves):
         if core not in searches:
             raise MeasureError(f"no search for the {name} core")
 
-    # read windows, each at the end of a start-up
-    cores = {0: [], 1: []}
-    for start, end in windows(time, mark, 1) + windows(time, mark, 3):
+    # read-outs
+    found = {}
+    for start, end in windows(time, mark, 2):
         middle = 0.5 * (start + end)
         core = int(level_at(time, sel, middle) > logic)
+        name = ("low", "high")[core]
+        if core in found:
+            raise MeasureError(f"two read-outs of the {name} core")
+        read = {int(np.interp(moment, time, code) + 0.5) for moment in (start, middle, end)}
+        if len(read) != 1:
+            raise MeasureError(f"the {name} core's code moved while it was read: {sorted(read)}")
+        found[core] = {"code": read.pop(),
+                       "trimmed": level_at(time, done, middle) > logic and level_at(time, passed, middle) > logic}
+    for core, name in ((0, "low"), (1, "high")):
+        if core not in found:
+            raise MeasureError(f"no read-out of the {name} core")
+
+    # threshold bracket
+    for core, result in found.items():
+        tried = {}
+        for start, end, trial_code in searches[core]:
+            tried[trial_code] = 1e3 * peak_to_peak(time, out, start, end)
+        result["held_mvpp"] = tried.get(result["code"], float("nan"))
+        result["below_mvpp"] = tried.get(result["code"] - 1, float("nan"))
+    return found
+
+
+def hold(waves, codes):
+    """({core: [window]}, {core: [t90 in s or None]}) from the hold run, in the order of the windows.
+
+    Every window must show the core's held code from codes.
+    """
+    time, out, mark, sel, en, vtune = need(waves, "time", "out", "mark", "sel", "en", "vtune")
+    vce = dict(zip((0, 1), need(waves, "vce_low", "vce_high")))
+    (idd,) = need(waves, "idd")
+    logic = logic_level(en)
+    code = code_lines(waves, logic)
+    cores, starts = {0: [], 1: []}, {0: [], 1: []}
+    for start, end in sorted(windows(time, mark, 1) + windows(time, mark, 3)):
+        middle = 0.5 * (start + end)
+        core = int(level_at(time, sel, middle) > logic)
+        driven = int(np.interp(middle, time, code) + 0.5)
+        if driven != codes[core]:
+            raise MeasureError(f"the hold run drives code {driven} on the {('low', 'high')[core]} core, "
+                               f"which held {codes[core]}")
         rate = frequency(time, out, start, end)
         cores[core].append({
             "vtune": level_at(time, vtune, middle),
@@ -173,42 +226,34 @@ def macro(waves):
             "mvpp": 1e3 * peak_to_peak(time, out, start, end),
             "vce": float(part(time, vce[core], start, end)[1].max()),
             "ma": 1e3 * float(np.mean(part(time, idd, start, end)[1])),
-            "code": int(np.interp(middle, time, code) + 0.5),
-            "trimmed": level_at(time, done, middle) > logic and level_at(time, passed, middle) > logic,
         })
+        starts[core].append(settle_time(time, out, last_edge_before(time, en, logic, start), start, end))
     for core, name in ((0, "low"), (1, "high")):
         if not cores[core]:
             raise MeasureError(f"no measurement window for the {name} core")
+    return cores, starts
 
-    # start-ups, in the order of their windows
-    starts = {0: [], 1: []}
-    for start, end in sorted(windows(time, mark, 1) + windows(time, mark, 3)):
-        core = int(level_at(time, sel, 0.5 * (start + end)) > logic)
-        edge = last_edge_before(time, en, logic, start)
-        starts[core].append(settle_time(time, out, edge, start, end))
 
+def macro(search_waves, hold_waves):
+    found = search(search_waves)
+    return macro_figures(found, *hold(hold_waves, {core: result["code"] for core, result in found.items()}))
+
+
+def macro_figures(found, cores, starts):
+    """The macro bench's figures from what search and hold return."""
     figures = {}
     trimmed = 0
     for core, name in ((0, "low"), (1, "high")):
         points = cores[core]
         rates = [point["mhz"] for point in points]
-        codes = {point["code"] for point in points}
-        if len(codes) != 1:
-            raise MeasureError(f"the {name} core's code moved between windows: {sorted(codes)}")
-        held = codes.pop()
-        figures[f"code_{name}"] = held
+        figures[f"code_{name}"] = found[core]["code"]
         oscillating = all(rate is not None for rate in rates)
-        trimmed += all(point["trimmed"] for point in points) and oscillating
+        trimmed += found[core]["trimmed"] and oscillating
         figures[f"f_{name}_min_mhz"] = min(rates) if oscillating else float("nan")
         figures[f"f_{name}_max_mhz"] = max(rates) if oscillating else float("nan")
         figures[f"amp_{name}_min_mvpp"] = min(point["mvpp"] for point in points)
-
-        # threshold bracket: the last trial at the held code and the last at one below it
-        tried = {}
-        for start, end, trial_code in searches[core]:
-            tried[trial_code] = 1e3 * peak_to_peak(time, out, start, end)
-        figures[f"amp_{name}_held_mvpp"] = tried.get(held, float("nan"))
-        figures[f"amp_{name}_below_mvpp"] = tried.get(held - 1, float("nan"))
+        figures[f"amp_{name}_held_mvpp"] = found[core]["held_mvpp"]
+        figures[f"amp_{name}_below_mvpp"] = found[core]["below_mvpp"]
         for index, value in enumerate(starts[core]):
             figures[f"t90_{name}_{index}_ns"] = float("nan") if value is None else value * 1e9
     everything = cores[0] + cores[1]
@@ -220,6 +265,49 @@ def macro(waves):
     figures["idd_ma"] = max(point["ma"] for point in everything)
     figures["t90_max_ns"] = float("nan") if None in every_start else 1e9 * max(every_start)
     return figures
+
+
+def held(runs, codes, stress):
+    """Figures and {(condition, core): (mVpp, t90 in ns, peak vce)} from the runs at the crossings.
+
+    runs maps (temperature, supply) to the waves of a run that starts each core from off once, with a
+    window of 1 on mark at the end of each start-up. held_vce_peak_v is taken at the supply stress alone.
+    """
+    rows = {}
+    for condition, waves in runs.items():
+        time, out, mark, sel, en, vdd = need(waves, "time", "out", "mark", "sel", "en", "vdd")
+        vce = dict(zip((0, 1), need(waves, "vce_low", "vce_high")))
+        logic = logic_level(en)
+        code = code_lines(waves, logic)
+        where = f"{condition[0]:g} C, {condition[1]:g} V"
+        found = windows(time, mark, 1)
+        if len(found) != 2:
+            raise MeasureError(f"the run at {where} has {len(found)} windows, not one for each core")
+        for start, end in found:
+            middle = 0.5 * (start + end)
+            core = int(level_at(time, sel, middle) > logic)
+            name = ("low", "high")[core]
+            if (condition, core) in rows:
+                raise MeasureError(f"two windows of the {name} core at {where}")
+            if abs(float(np.mean(part(time, vdd, start, end)[1])) - condition[1]) > 0.005:
+                raise MeasureError(f"the run at {where} is not at its supply")
+            driven = int(np.interp(middle, time, code) + 0.5)
+            if driven != codes[core]:
+                raise MeasureError(f"the run at {where} drives code {driven} on the {name} core, which held {codes[core]}")
+            t90 = settle_time(time, out, last_edge_before(time, en, logic, start), start, end)
+            rows[(condition, core)] = (1e3 * peak_to_peak(time, out, start, end),
+                                       float("nan") if t90 is None else 1e9 * t90,
+                                       float(part(time, vce[core], start, end)[1].max()))
+    stressed = [row[2] for (condition, _), row in rows.items() if abs(condition[1] - stress) < 1e-6]
+    if not stressed:
+        raise MeasureError(f"no crossing at {stress:g} V for the peak vce")
+    settled = [row[1] for row in rows.values()]
+    figures = {
+        "held_amp_min_mvpp": min(row[0] for row in rows.values()),
+        "held_t90_max_ns": float("nan") if any(np.isnan(settled)) else max(settled),
+        "held_vce_peak_v": max(stressed),
+    }
+    return figures, rows
 
 
 def held_frequency(waves):
@@ -274,14 +362,13 @@ def cpu_seconds(log):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[0] != "macro":
-        print("usage: vco_measure.py macro RAW [LOG]", file=sys.stderr)
+    if len(argv) < 3 or argv[0] != "macro":
+        print("usage: vco_measure.py macro SEARCH_RAW HOLD_RAW [LOG ...]", file=sys.stderr)
         return 2
     try:
-        waves = rawfile.read(argv[1])
-        figures = macro(waves)
-        if len(argv) == 3:
-            figures["cpu_s"] = cpu_seconds(argv[2])
+        figures = macro(rawfile.read(argv[1]), rawfile.read(argv[2]))
+        if len(argv) > 3:
+            figures["cpu_s"] = sum(cpu_seconds(log) for log in argv[3:])
     except (MeasureError, rawfile.RawError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
