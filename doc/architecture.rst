@@ -103,7 +103,8 @@ near that value while the oscillation builds. It is an rppd resistor of 24.0 ohm
 series with the choke's 2.6 ohm, while the replica copies 12 ohm, so the core runs below ten
 times the replica's current. The return must drop about as much as the emitter's peak swing, or
 the base-emitter junction rectifies, the average current grows with the swing and only limiting
-holds the amplitude.
+holds the amplitude. The divider ratio of 0.4 keeps the collector-emitter swing low for a given
+swing at out.
 
 A code is searched once, at 27 C, and must hold from -40 to 105 C. The transconductance at a
 given current falls as 1/T, so the bias makes the core's current at a held code rise about as the
@@ -119,8 +120,7 @@ down.
 The replica's mirror of 1 to 7 sets the DAC's full scale. The passives set the code more than
 the transistors do, and at the trim condition the core is weakest with wcs passives, on ss and
 on ff transistors alike, so the full scale is set there, with the search finding a clearing code
-below 31 and a code to spare for the held margin. The divider ratio of 0.4 keeps the collector-emitter swing low for a given swing at
-out.
+below 31 and a code to spare for the held margin.
 
 The varactor's gate faces the coil through the coil-side block and sits at vtune through an
 rppd. Its source and drain face the base through the base-side block and sit at vfix, 0.2 V
