@@ -3,7 +3,7 @@
 * coils, series rl with q = 10 at 2.8 GHz
 * the kit has no inductor model, so these stay ideal and sit outside every drawn cell
 .param qcoil=10 fcoil=2.8e9
-.param ltank_low=5.42n ltank_high=4.46n lchoke=12n lemit=1.5n
+.param ltank_low=5.37n ltank_high=4.46n lchoke=12n lemit=1.5n
 ltank_low col_low tank_low {ltank_low}
 rtank_low tank_low coil_low {2*3.14159265*fcoil*ltank_low/qcoil}
 ltank_high col_high tank_high {ltank_high}

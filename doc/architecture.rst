@@ -23,7 +23,7 @@ Block diagram
               +--> cmp --> trim logic (SystemVerilog) --> code[4:0], done, pass, run (the macro's en)
 
 Coils are lumped series RL models with a Q of 10 at 2.8 GHz in the top-level netlist, outside
-every drawn cell: a tank coil for each core (5.42 nH low, 4.46 nH high), a 12 nH choke from each
+every drawn cell: a tank coil for each core (5.37 nH low, 4.46 nH high), a 12 nH choke from each
 collector to vcc and a 1.5 nH choke from each emitter return to ground.
 
 Blocks

@@ -4,7 +4,7 @@ Crossings
 The signoff corners hold process, supply, temperature and passives together (tt, slow_cold and
 fast_hot). The crossings below take them apart within the specification's ranges. They are kept
 in ``crossings/crossings.toml`` and run one bench at a time with ``make crossings BENCH=NAME``,
-outside CI. Every figure on this page is from the schematic.
+outside CI. Figures are from the schematic except where a section names the drawn cells.
 
 .. list-table::
    :header-rows: 1
@@ -584,6 +584,92 @@ and about 1.5 to 1.8 Vpp at out and the varactor's range closes. The high core m
 -40 C, 1.32 V with wcs passives by less than before (2988.5 against 2963.3 MHz). The fixed bias of
 this bench is not the trimmed code, so the swings are larger than the macro's. These are listed as
 open. The other block benches were not run again at the crossings after this change.
+
+Codes held from the trim condition
+---------------------------------
+
+A part is searched once, at 27 C and 1.2 V. Each core was held at the codes that the macro's
+search holds there on its process and passives and started from off at vtune 0.1 V at every
+crossing of -40 and 105 C with 1.08 and 1.32 V, in runs of 150 ns read 135 to 150 ns after the
+enable (experiment decks held_tt, held_ss_w, held_ss_b, held_ff_b and held_ff_w outside the
+project, drawn cells extracted with the rppd return, the rsil replica return and the mirror of
+1 to 7, low tank coil 5.27 nH). Each cell gives the swing at out in mVpp, the time to 90% of it in
+ns and the peak vce in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and passives, codes
+     - Core
+     - -40 C, 1.08 V
+     - -40 C, 1.32 V
+     - 105 C, 1.08 V
+     - 105 C, 1.32 V
+   * - tt, typical passives, 19, 21
+     - low
+     - 474.5, 32.0, 1.058
+     - 574.0, 30.5, 1.298
+     - 589.9, 36.0, 1.045
+     - 659.9, 34.5, 1.286
+   * -
+     - high
+     - 436.5, 30.5, 1.036
+     - 522.3, 28.5, 1.275
+     - 551.1, 36.0, 1.014
+     - 614.0, 33.5, 1.254
+   * - ss, wcs passives, 26, 29
+     - low
+     - 444.7, 26.5, 1.020
+     - 544.8, 24.5, 1.258
+     - 580.9, 31.0, 0.990
+     - 653.1, 28.0, 1.228
+   * -
+     - high
+     - 414.9, 25.0, 0.994
+     - 503.6, 23.5, 1.231
+     - 545.3, 30.5, 0.951
+     - 613.5, 27.5, 1.188
+   * - ss, bcs passives, 18, 17
+     - low
+     - 700.6, 29.0, 1.112
+     - 830.6, 28.0, 1.364
+     - 741.8, 30.5, 1.104
+     - 861.1, 30.5, 1.356
+   * -
+     - high
+     - 557.3, 36.0, 1.073
+     - 662.7, 33.0, 1.314
+     - 627.3, 41.0, 1.063
+     - 703.9, 39.0, 1.305
+   * - ff, bcs passives, 18, 16
+     - low
+     - 696.6, 25.0, 1.117
+     - 826.8, 24.5, 1.370
+     - 741.4, 26.5, 1.110
+     - 860.9, 26.0, 1.363
+   * -
+     - high
+     - 561.5, 36.5, 1.075
+     - 660.4, 33.5, 1.317
+     - 618.2, 40.5, 1.066
+     - 694.1, 38.5, 1.308
+   * - ff, wcs passives, 24, 27
+     - low
+     - 438.3, 26.0, 1.023
+     - 532.4, 24.5, 1.262
+     - 566.7, 28.5, 0.995
+     - 636.9, 27.0, 1.235
+   * -
+     - high
+     - 411.3, 24.5, 0.998
+     - 495.3, 23.0, 1.235
+     - 535.2, 27.0, 0.957
+     - 601.7, 25.5, 1.195
+
+Every case clears 400 mVpp and 50 ns. The smallest swings are at -40 C and 1.08 V with wcs
+passives (411.3 mVpp on the high core on ff, 414.9 mVpp on ss), where the follower sets the
+swing at low supply, and the slowest start-ups are on the high core at 105 C with bcs passives
+(41.0 ns). The largest peak vce is 1.370 V, on the low core on ff with bcs passives at -40 C.
 
 Drawn cores in the macro's bias path
 ------------------------------------

@@ -472,6 +472,11 @@ Band bottom with bcs passives after the return swap
    10 mA and 700 to 820 mVpp at code 19, and its swing pulls the varactor off its largest
    capacitance. At 5.27 nH its band bottom read 2616.2, 2615.3, 2604.8 and 2603.6 MHz at
    ss_cold_low_bcs, ss_hot_low_bcs, ff_hot_low_bcs and ff_cold_high_bcs (core_edge on the
-   extracted core, make crossings-drawn). 5.37 nH gave 2599.3, 2598.3, 2588.2 and 2587.0 MHz, and
-   the coil is now 5.42 nH, which gives 2591.0, 2590.0, 2580.0 and 2578.8 MHz there and 2574.5 MHz
-   at fast_hot.
+   extracted core, make crossings-drawn). 5.37 nH gave 2599.3, 2598.3, 2588.2 and 2587.0 MHz and
+   5.42 nH 2591.0, 2590.0, 2580.0 and 2578.8 MHz. The same swing at fast_hot, 700 to 860 mVpp,
+   compresses both cores' tuning ranges, so the overlap there falls as the low coil grows. The
+   macro at fast_hot gave a band bottom of 2594.5, 2586.0 and 2569.5 MHz and an overlap of 79.5,
+   69.4 and 49.6 MHz with 5.27, 5.32 and 5.42 nH (runs fh_527, fh_532 and a signoff run of the
+   macro configuration, drawn cells extracted). No coil meets the overlap's stretch of 80 MHz
+   there with room under 2600 MHz, and the coil is 5.37 nH, which keeps the four bcs crossings
+   under 2600 MHz.
