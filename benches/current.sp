@@ -4,7 +4,7 @@ samtrimvco supply current of each block at the held code, each core at vtune 0.1
 
 .param core_high=0 vtune_set=0.1
 * codes held at tt (macro bench, drawn cells extracted)
-.param code_low=19 code_high=21
+.param code_low=18 code_high=21
 .param code={code_low + core_high*(code_high - code_low)}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}

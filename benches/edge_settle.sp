@@ -3,7 +3,7 @@ samtrimvco low core band edge at vtune 1.1 V, read 50 to 65 ns after its enable 
 .include ../cells/samtrimvco.spice
 
 * code held at tt (macro bench, drawn cells extracted)
-.param code=19
+.param code=18
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
 

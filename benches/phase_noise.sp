@@ -67,7 +67,7 @@ let supply = v(vdd)
 set code_low = 0
 set code_high = 0
 if abs(celsius - 27) < 0.5 & abs(supply - 1.2) < 0.005
-  set code_low = 19
+  set code_low = 18
   set code_high = 21
 end
 if abs(celsius + 40) < 0.5 & abs(supply - 1.08) < 0.005
