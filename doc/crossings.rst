@@ -674,11 +674,13 @@ swing at low supply, and the slowest start-ups are on the high core at 105 C wit
 Drawn cores in the macro's bias path
 ------------------------------------
 
-The core_edge bench now runs each drawn core in the macro's own bias and output path at the code
-held at tt (21 on the low core and 24 on the high core), so it shows the trimmed core rather than
-a fixed bias. ``make crossings-drawn`` ran it on the merged extracted cores of this cut (gate wiring
-without the RF cells' ring, 24.0 ohm return, coils of 5.27 and 4.46 nH). Each cell gives MHz,
-mVpp at out and the core's current in mA.
+The core_edge bench runs each drawn core in the macro's own bias and output path at a fixed code,
+so it shows a trimmed core rather than a fixed bias. ``make crossings-drawn`` ran it on the merged
+extracted cores of this cut (rppd emitter return, rsil replica return, mirror of 1 to 7, coils of
+5.37 and 4.46 nH) at codes 19 and 21, the codes that the search held at tt with a 5.27 nH coil.
+A part on ss or ff transistors holds other codes (26 and 29 on ss with wcs passives, 24 and 27 on
+ff with wcs), so the high core's swing at the wcs crossings is lower here than the part's. Each
+cell gives MHz, mVpp at out and the core's current in mA.
 
 .. list-table::
    :header-rows: 1
@@ -687,40 +689,42 @@ mVpp at out and the core's current in mA.
      - vco_core_low at vtune 1.1 V
      - vco_core_high at vtune 0.1 V
    * - ss_cold_low_bcs
-     - 2720.6, 712, 9.71
-     - 3261.0, 712, 10.44
+     - 2599.3, 702, 8.10
+     - 3190.8, 679, 8.42
    * - ss_hot_low_wcs
-     - silent
-     - silent
+     - 2349.8, 529, 5.38
+     - 3031.0, 357, 4.96
    * - ss_hot_low_bcs
-     - 2545.9, 673, 5.94
-     - 3177.8, 536, 5.14
+     - 2598.3, 755, 8.32
+     - 3165.2, 723, 8.78
    * - ff_hot_low_bcs
-     - 2529.7, 691, 6.38
-     - 3138.0, 567, 5.53
+     - 2588.2, 747, 8.36
+     - 3125.4, 725, 8.90
    * - ff_hot_low_wcs
-     - silent
-     - silent
+     - 2330.3, 548, 5.72
+     - 2995.3, 396, 5.34
    * - ff_cold_high_bcs
-     - 2708.9, 821, 11.88
-     - 3201.9, 831, 12.64
+     - 2587.0, 819, 9.87
+     - 3129.2, 808, 10.26
    * - ff_cold_high_wcs
-     - 2371.9, 655, 7.26
-     - 3013.7, 540, 6.29
+     - 2324.9, 534, 4.56
+     - 3004.8, 366, 4.02
    * - ss_cold_high_wcs
-     - 2390.9, 646, 6.81
-     - 3045.6, 520, 5.88
+     - 2343.7, 516, 4.32
+     - 3038.1, 333, 3.78
 
-The low core misses its row at both bcs crossings at -40 C (2720.6 and 2708.9 MHz), where the core
-runs at 10 to 12 mA and 710 to 830 mVpp at a code that holds 560 mVpp at tt, and both cores are
-silent at both hot crossings with wcs passives at these codes. The macro bench on the extracted
-cells at ss_hot_low_wcs, with its own search, holds code 31, the top of the DAC, on both cores,
-and the high core stays silent there too (0.12 mVpp), while the low core reaches 282 mVpp. Both breaks are the ones that the review of the
-fourth cut found (K4 and K5) and stay open.
+The low core's band bottom stays under 2600 MHz at every crossing, at most 2599.3 MHz at
+ss_cold_low_bcs, where it read 2720.6 MHz on the fourth cut's return, because the core now runs
+at less current when cold. The high core at code 21 reads 2995.3 MHz at ff_hot_low_wcs, under
+the band_top limit of 3000 MHz, with 396 mVpp. On ff with wcs passives the search holds 27 on the
+high core, and the band top at that code was not measured there.
 
 Not run
 -------
 
-The macro has been run at one crossing, ss_hot_low_wcs, on the extracted cells. It has not been
-run at the other crossings. The
-other block benches were not run at the crossings on this cut.
+The whole macro was not run at the crossings on this cut. Its configuration holds the codes that
+the search holds at 27 C and 1.2 V at every crossing of -40 and 105 C with 1.08 and 1.32 V on the
+three signoff corners' process and passives (the held rows, README). On the fourth cut's cores,
+with the rsil emitter return, the macro's own search at ss_hot_low_wcs held code 31, the top of
+the DAC, on both cores, and the high core stayed silent there (0.12 mVpp) while the low core
+reached 282 mVpp. The other block benches were not run at the crossings on this cut.

@@ -22,85 +22,92 @@ at the crossings of the specification's ranges in `doc/crossings.rst`.
 
 ## Status
 
-This is the fifth cut: the fourth cut closed on its drawn cells. The macro configuration now
-simulates the two cores, band_switch and bias_dac on their extracted netlists, merged by the
-build (`layout/merge_devices.py`) into one instance for each group of parallel devices, with the
-varactor one instance a drawn RF cell. The cores' varactor cells are drawn without their gate
-ring, the emitter return is 24.0 ohm of rsil at tt, the tank coils are 5.27 and 4.46 nH, and the
-macro bench integrates with the trapezoidal rule. Every row of the specification that the macro
-and pushing benches judge is met on the extracted cells at tt, slow_cold and fast_hot and over
-the ten mismatch samples at tt, with the search run at each corner itself. A part is searched
-once, at 27 C and 1.2 V, and a code searched there fails the amplitude and start-up rows at
-105 C. The model, the agreement bench, the logic's bench, reset test and
-flow, the planted faults of the model and logic and the datasheet are not built yet, and the
-crossings were not run on this cut. Every row that is not met, every part not yet built and the
-open items of the reviews and crossings are in `signoff/pending`, which CI prints.
+This is the sixth cut. The macro configuration simulates the two cores, band_switch and
+bias_dac on their extracted netlists, merged by the build (`layout/merge_devices.py`) into one
+instance for each group of parallel devices, with the varactor one instance a drawn RF cell. A
+part is searched once, in production, at 27 C and 1.2 V, and runs on the codes that it holds over
+the whole supply and temperature range. The macro bench does the same: it searches at 27 C and
+1.2 V on each corner's process and passives and then runs the held codes at the corner's own
+temperature and supply, and at the other three crossings of -40 and 105 C with 1.08 and 1.32 V
+(the held rows). So that a held code keeps its swing and start-up over temperature, the core's
+emitter return is 24.0 ohm of rppd, nearly flat, and the replica's return is rsil, which makes
+the core's current rise with temperature. The replica's mirror is 1 to 7, the tank coils are 5.37
+and 4.46 nH, and the trim logic reports pass low when the search leaves no code of margin. Every
+row of the specification that the macro and pushing benches judge, and the held rows, are met on
+the extracted cells at tt, slow_cold and fast_hot and over the ten mismatch samples at tt. The
+model, the agreement bench, the logic's bench, reset test and flow, the planted faults of the
+model and logic and the datasheet are not built yet. Every row that is not met, every part not
+yet built and the open items of the reviews and crossings are in `signoff/pending`, which CI
+prints.
 
 ## Results
 
-The extracted figures are from `signoff sim` runs of the macro, pushing and phase_noise benches
-with the four drawn cells extracted and merged, on this cut. The schematic figures beside them
-are from `signoff sim ... macro --schematic` runs of the same design (named s_tt, s_slow_cold and
-s_fast_hot); the schematic no longer sets the design, because the cores are sized on their
-extracted netlists. The macro runs at 1.2, 1.08 and 1.32 V at tt, slow_cold and fast_hot, and at
-1.32 V at tt and slow_cold for the peak vce.
+The figures are from the clean-clone CI run (`.ci/run` on commit 581f7b5, empty HOME, 8 cores),
+with the four drawn cells extracted and merged. The macro bench searches at 27 C and 1.2 V on the
+corner's process and passives and runs the held codes at the corner's temperature and supply,
+and at 1.32 V at tt and slow_cold for the peak vce. The schematic no longer sets the design,
+because the cores are sized on their extracted netlists, and it was not run on this cut.
 
-| Row | Limit | tt, extracted | tt, schematic | slow_cold, extracted | slow_cold, schematic | fast_hot, extracted | fast_hot, schematic |
-|---|---|---|---|---|---|---|---|
-| function (cores trimmed) | at least 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| band_bottom, MHz | at most 2600 | 2454.0 | 2486.3 | 2398.2 | 2428.6 | 2533.0 | 2571.9 |
-| band_top, MHz | at least 3000 | 3093.6 | 3095.9 | 3047.6 | 3046.3 | 3141.9 | 3157.4 |
-| overlap, MHz | at least 40 (stretch 80) | 171.7 | 210.2 | 192.8 | 239.6 | 133.2 | 170.1 |
-| startup, ns | at most 50 | 35.0 | 27.1 | 30.8 | 23.0 | 37.3 | 34.7 |
-| amplitude, mVpp | at least 400 | 533.0 | 520.0 | 469.4 | 463.6 | 599.8 | 581.0 |
-| vce_peak at 1.32 V, V | at most 1.5 | 1.333 | not run | 1.316 | not run | 1.360 | 1.352 |
-| supply_pushing, MHz/V | at most 40 | 13.0 | not run | 19.7 | not run | 24.5 | not run |
-| current, mA | at most 11 (tt) | 8.76 | 10.50 | 9.71 | 10.93 | 9.10 | 9.93 |
-| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -114.9 | not run | -116.4 | not run | -115.4 | not run |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| function (cores trimmed) | at least 2 | 2 | 2 | 2 |
+| band_bottom, MHz | at most 2600 | 2434.7 | 2347.5 | 2577.7 |
+| band_top, MHz | at least 3000 | 3091.7 | 3038.3 | 3129.5 |
+| overlap, MHz | at least 40 (stretch 80) | 148.5 | 183.0 | 59.4 |
+| startup, ns | at most 50 | 36.4 | 25.1 | 36.4 |
+| amplitude, mVpp | at least 400 | 540.6 | 414.7 | 698.4 |
+| vce_peak at 1.32 V, V | at most 1.5 | 1.336 | 1.297 | 1.408 |
+| supply_pushing, MHz/V | at most 40 | 10.9 | 21.4 | 31.3 |
+| current, mA | at most 11 (tt) | 9.12 | 8.33 | 13.23 |
+| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -115.1 | -114.3 | -117.8 |
+| held_amplitude, mVpp (own row) | at least 400 | 436.2 | 502.8 | 561.3 |
+| held_startup, ns (own row) | at most 50 | 41.6 | 29.1 | 37.4 |
+| held_vce_peak, V (own row) | at most 1.5 | 1.300 | 1.259 | 1.373 |
 
-amplitude_mismatch reads 507.6 to 549.4 mVpp over its ten samples at tt on the extracted cells,
-so every sample holds (worst sample 6). The codes held over the samples are 20 to 22 on the low
-core and 22 to 26 on the high core, the overlap reads 168.0 to 177.0 MHz, and the macro's current
-reads 8.43 to 9.31 mA (the current row is judged on the nominal run alone). The pushing bench's
-null run reads 0.0007, 2.25 and 1.62 MHz/V at tt, slow_cold and fast_hot. With the varactor one
-instance a finger (`-D cores=merged_finger`), a stated check on the tank's loss, the macro holds
-codes 19 and 20 at tt with 636 and 584 mVpp, each 5.0 to 5.4% above the code below, and codes 18
-and 19 at fast_hot with 712 and 655 mVpp (24.0 ohm return). The phase-noise estimate is taken on
-the running core at the held codes and vtune 0.6 V, from a loaded Q of 3.94 and 4.02 at tt, 4.27
-and 4.35 at slow_cold and 3.73 and 3.84 at fast_hot (low and high core), and the high core gives
-the worse estimate at every corner.
+The held rows come from the same runs: each core is held at its code and started from off at
+vtune 0.1 V at the three crossings of -40 and 105 C with 1.08 and 1.32 V that the corner leaves
+out, with the corner's process and passives. The smallest held swing is the high core at tt at
+-40 C and 1.08 V, and the slowest held start-up the low core at tt at 105 C and 1.08 V. A code
+searched at 27 C with the fourth cut's rsil emitter return gave about 290 mVpp and 90% after
+about 100 ns at 105 C on tt (see the design failures), which these rows now catch.
 
-| Macro figure, extracted | tt | slow_cold | fast_hot |
+The overlap's stretch is missed at fast_hot, where the core on ff with bcs passives swings 700 to
+860 mVpp and both cores' tuning ranges compress (see `signoff/pending`). amplitude_mismatch reads
+508.6 to 568.9 mVpp over its ten samples at tt, so every sample holds (worst sample 6). The codes
+held over the samples are 18 and 19 on the low core and 20 to 22 on the high core, the overlap
+reads 143.7 to 151.8 MHz, and the macro's current reads 8.70 to 9.48 mA (the current row is
+judged on the nominal run alone). The pushing bench's null run reads 0.0008, 0.0028 and
+1.75 MHz/V at tt, slow_cold and fast_hot. The phase-noise estimate is taken on the running core
+at the held codes and vtune 0.6 V, from a loaded Q of 3.93 and 4.03 at tt, 4.26 and 4.37 at
+slow_cold and 3.86 and 3.90 at fast_hot (low and high core).
+
+| Macro figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| held codes, low and high core | 21, 24 | 23, 27 | 21, 23 |
-| low core band, MHz | 2454.0 to 2830.3 | 2398.2 to 2786.7 | 2533.0 to 2877.9 |
-| high core band, MHz | 2658.6 to 3093.6 | 2593.9 to 3047.6 | 2744.7 to 3141.9 |
-| low core, swing at the held code and one below in the search, mVpp | 559.1, 534.3 | 486.8, 468.8 | 656.2, 622.6 |
-| high core, same, mVpp | 533.6, 510.5 | 469.0, 456.5 | 600.1, 564.1 |
-| CPU time of one run, s | 655 | 747 | 513 |
+| held codes, low and high core | 18, 21 | 26, 29 | 18, 16 |
+| low core band, MHz | 2434.7 to 2806.0 | 2347.5 to 2750.7 | 2577.7 to 2829.3 |
+| high core band, MHz | 2657.5 to 3091.7 | 2567.7 to 3038.3 | 2770.0 to 3129.5 |
+| low core, swing at the held code and one below in the search, mVpp | 560.3, 529.4 | 572.8, 557.6 | 781.7, 780.6 |
+| high core, same, mVpp | 539.4, 518.8 | 531.4, 515.8 | 641.5, 593.7 |
+| CPU time of one run, s | 924 | 869 | 903 |
 
-The held code is one above the lowest code that clears the threshold 50 ns after its core's
-enable, so the swing one code below the held code also clears. The swing rises by 2.7 to 5.5% a
-code around the held code. The plan's window of 430 to 650 mVpp at the held code is left by
-6 mVpp on the low core at fast_hot, and the high core at slow_cold rises by 2.7% against the
-plan's 3% (see `signoff/pending`). The band edges are read 50 to 65 ns after the enable, while
-the start-up still pulls the varactor gate below vtune; at tt the low core's bottom read that way
-sits 4.5 MHz above its settled value (edge_settle bench, schematic).
+The search's swings are read at 27 C and 1.2 V on the corner's process and passives, so at
+slow_cold they belong to an ss part with wcs passives at the trim condition. On ff with bcs
+passives the core's onset is abrupt: the code below the held one reaches nearly the same swing,
+and the plan's window of 430 to 650 mVpp at the held code is left there (see
+`signoff/pending`).
 
-CPU time of the macro bench on the extracted cells is 513 to 747 s at the three corners and 655 to
-809 s over the samples, and 731, 840 and 611 s on the schematic (tt, slow_cold, fast_hot). The
-pushing bench takes 416 to 520 s a corner. The clean-clone CI run (`.ci/run` on commit 2cd591a,
-with an empty HOME on 8 cores) gave the same figure for every row as the runs above, ended
-SIGNOFF OPEN on the macro configuration with only the model's and the logic's six rows failing,
-and took 1766 s of wall time against the aim of 30 minutes, 1675 s of it in the macro
-configuration. Its simulations took 11821 CPU-seconds by ngspice's own count (10599 in the macro
-bench's fifteen runs, 1125 in pushing, 98 in core_edge), and the machine's counters gave about
-12700 CPU-seconds for the whole run with some other work beside it, so CI is over its budget of
-3 CPU-hours (see `signoff/pending`).
+A nominal macro run takes 869 to 924 CPU-seconds with its held crossings, a 1.32 V run 563 to
+591 s and a mismatch sample 551 to 606 s. The pushing bench takes 333 to 351 s a corner. The CI
+run took 1906 s of wall time, 1821 s of it in the macro configuration. Its simulations took about
+11630 CPU-seconds by ngspice's own count (10510 in the macro bench's sixteen runs, 1028 in
+pushing, 89 in core_edge) and the machine's counters gave 12445 CPU-seconds for the whole run, so
+CI is over its budget of 3 CPU-hours (see `signoff/pending`).
 
 Block figures, each from its own bench at the corner named (`signoff sim`, schematic). The dac
 rows are from the fourth cut and the ref_bias, ef_buffer and detector rows from the third, and
-none was run again on this cut.
+none was run again on this cut except the dac bench at slow_cold, which gives 0.103 V of replica
+headroom at code 31 with the mirror of 1 to 7 and the rsil replica return, and 2.49% of core
+current change at code 17 over the supply range.
 
 | Figure | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
@@ -114,9 +121,9 @@ none was run again on this cut.
 | detector trip at out through the follower, mVpp | 499.0 | 460.1 | 490.8 | detector |
 
 Supply current of each block from the current bench on the fourth cut's schematic at tt (21.4 ohm
-return, coils of 5.35 and 4.05 nH), with each core at the code it held then (22 and 25), averaged
-from 400 to 450 ns after its enable. The bench was not run on this cut's extracted cells (see
-`signoff/pending`); the whole macro reads 8.76 mA there at tt. The sum of the blocks
+rsil return, coils of 5.35 and 4.05 nH), with each core at the code it held then (22 and 25),
+averaged from 400 to 450 ns after its enable. The bench was not run on this cut's extracted cells
+(see `signoff/pending`); the whole macro reads 9.12 mA there at tt. The sum of the blocks
 agrees with the supply source within 0.42 to 0.62%.
 
 | Block, mA | low core, vtune 0.1 V | low core, vtune 1.1 V | high core, vtune 0.1 V | high core, vtune 1.1 V |
@@ -138,16 +145,16 @@ agrees with the supply source within 0.42 to 0.62%.
 |---|---|---|---|---|---|
 | band_switch | 1184.5 | steering on-resistance, ohm (at most 100) | 47.5 | 69.3 | 35.0 |
 | bias_dac | 5571.3 | smallest code step, uA (at least 2.5) | 4.57 | 4.33 | 4.79 |
-| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | 2450.1 | 2389.7 | 2530.1 |
-| vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | 3090.1 | 3045.2 | 3136.7 |
+| vco_core_low | 66442.8 | frequency at vtune 1.1 V, MHz (at most 2600) | 2432.9 | 2342.9 | 2575.8 |
+| vco_core_high | 64810.3 | frequency at vtune 0.1 V, MHz (at least 3000) | 3090.3 | 3037.2 | 3096.5 |
 
 The drawn cells' figures come from the clean-clone CI run, where each cell's own configuration
 ended SIGNOFF PASS on its merged extracted netlist at the three corners. The cores' bench,
 core_edge, runs each core with ideal coils in the macro's own bias and output path (ref_bias,
-bias_dac, replica, band_switch, ef_buffer and the detector) at the code held at tt, 21 for the
-low core and 24 for the high core. There the low core ran at 6.41, 6.35 and 6.84 mA with 657,
-534 and 779 mVpp at out (tt, slow_cold, fast_hot), and the high core at 5.59, 5.54 and 5.75 mA
-with 531, 429 and 629 mVpp. The cells' pictures are `doc/layout_*.png`. The bias_dac
+bias_dac, replica, band_switch, ef_buffer and the detector) at the code held at tt, 18 for the
+low core and 21 for the high core. There the low core ran at 6.44, 3.80 and 9.87 mA with 659,
+399 and 863 mVpp at out (tt, slow_cold, fast_hot), and the high core at 5.71, 3.60 and 10.46 mA
+with 539, 297 and 845 mVpp. The cells' pictures are `doc/layout_*.png`. The bias_dac
 configuration also plants two faults from `tests/faults/` in a copy of the project: one unit of
 the DAC array drawn in the wrong bit, which LVS catches, and two code ports swapped in the
 subcircuit, which the smallest-step row catches.
