@@ -2,6 +2,8 @@
 
 The two runs are separate ngspice sessions, because d_cosim cannot run a second analysis in one. A nominal
 run at the corner's own supply also starts each core at the crossings of the temperature and supply ranges.
+signoff runs a row's `at` values in a folder named after the corner and those values (fast_hot_vdd_1.32),
+and that run starts no crossings: at fast_hot it is the nominal run again.
 """
 
 import os
@@ -22,9 +24,13 @@ CROSSINGS = ((-40, 1.08), (-40, 1.32), (105, 1.08), (105, 1.32))
 VCE_SUPPLY = 1.32
 
 
-def crossings(corner, celsius, supply, seed):
-    """The crossings that a run starts its cores at: none in a mismatch sample or away from the corner's own supply."""
-    if seed or corner not in SUPPLY or abs(supply - SUPPLY[corner]) > 1e-6:
+def crossings(corner, celsius, supply, seed, run):
+    """The crossings that a run starts its cores at.
+
+    None in a mismatch sample, away from the corner's own supply, or in a run whose folder is not named
+    after the corner alone.
+    """
+    if seed or run != corner or corner not in SUPPLY or abs(supply - SUPPLY[corner]) > 1e-6:
         return []
     return [(temp, level) for temp, level in CROSSINGS if abs(temp - celsius) > 1e-6 or abs(level - supply) > 1e-6]
 
@@ -52,10 +58,15 @@ def main():
     codes = {core: found[core]["code"] for core in (0, 1)}
 
     # hold
-    conditions = crossings(corner, celsius, supply, os.environ.get("SIGNOFF_SEED"))
+    conditions = crossings(corner, celsius, supply, os.environ.get("SIGNOFF_SEED"), folder.name)
     params = {"code_low": codes[0], "code_high": codes[1], "crossings": mask(conditions)}
     logs.append(decks.simulate(decks.compose("macro_hold.sp", folder, params), folder))
+    # the vtune 0.1 V start-ups first, then those at 1.1 V
     cores, starts = vco_measure.hold(rawfile.read(folder / "hold.raw"), codes)
+    up_cores, up_starts = vco_measure.hold(rawfile.read(folder / "hold_up.raw"), codes)
+    for core in (0, 1):
+        cores[core] += up_cores[core]
+        starts[core] += up_starts[core]
     figures = vco_measure.macro_figures(found, cores, starts)
 
     # crossings
@@ -68,6 +79,8 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if not conditions:
+        print(f"no held crossings in run {folder.name}: only a nominal run at the corner's own supply starts them")
     for ((temp, level), core), (mvpp, t90, vce) in sorted(rows.items()):
         print(f"held {('low', 'high')[core]} core at {temp} C and {level:.2f} V: {mvpp:.1f} mVpp, t90 {t90:.1f} ns, "
               f"vce peak {vce:.3f} V")

@@ -79,9 +79,12 @@ vmark mark 0 pwl(0 0
 set num_threads=1
 * production trim condition; the kit's temper expressions follow on the next analysis
 option temp=27
-* the kit's rf varactor model halves the time step at the global reltol of 1e-4. over the low
-* core's search at tt, 1e-3 moved the held code's frequency by 0.07% and its swing by 0.2%
-option reltol=1e-3
+* the kit's rf varactor model halves the time step at the global reltol of 1e-4, and the search
+* reads swings alone. over both searches at slow_cold, 2e-3 read each trial of a running core
+* within 0.14% of 1e-4 at the same code. the high core's trial at code 27 reads 500.2 to
+* 500.5 mVpp from 1e-4 to 3e-3, on the threshold, so it clears at some tolerances and not at
+* others, and the held code is 28 or 29
+option reltol=2e-3
 * trapezoidal here, where the rest of the project runs gear. at the 9 ps ceiling gear reads a
 * 2.44 GHz core 0.62% low and damps it by 0.4% a period, against 0.16% and none for trap
 option method=trap

@@ -72,7 +72,7 @@ if abs(celsius - 27) < 0.5 & abs(supply - 1.2) < 0.005
 end
 if abs(celsius + 40) < 0.5 & abs(supply - 1.08) < 0.005
   set code_low = 26
-  set code_high = 29
+  set code_high = 28
 end
 if abs(celsius - 105) < 0.5 & abs(supply - 1.32) < 0.005
   set code_low = 18

@@ -16,7 +16,7 @@ import vco_measure  # noqa: E402
 
 # low and high core, searched by the macro bench at 27 C and 1.2 V on each corner's process and
 # passives (drawn cells extracted)
-HELD = {"tt": (18, 21), "slow_cold": (26, 29), "fast_hot": (18, 16)}
+HELD = {"tt": (18, 21), "slow_cold": (26, 28), "fast_hot": (18, 16)}
 
 
 def main():

@@ -81,7 +81,7 @@ benches and is not a signoff cell.
    * - trim logic
      - ``rtl/trim_logic.sv``, successive-approximation search with a code register, done
        and pass for each core, and run, the macro's enable, which holds the core off at the
-       start of every trial
+       start of every trial and at the end of each search trial
      - clk, rst_n, start, sel, cmp, en, code_in[4:0], load, code[4:0], done, pass, run
 
 The top level has the ports iref, vtune, sel, en, code4..code0, clk, cmp, out, vcc and gnd.
@@ -134,13 +134,18 @@ The trim runs in production at 27 C and 1.2 V, one core at a time with vtune at 
 of each sub-band, where the swing is smallest. The part then runs over the whole supply and
 temperature range on the codes that it holds. The tester's enable enters the logic, and the logic's run drives the macro's en, so
 run is en except during a search, when it holds the core off for the first OFF_CYCLES periods of
-every trial. The trial's code is applied at its start, while the core is off. Each trial lasts
-WAIT_CYCLES + 2 clock periods, and the comparator evaluates two periods before its end. At the
-defaults (WAIT_CYCLES 8, OFF_CYCLES 3, 100 MHz) a trial lasts 100 ns, the bias path has 80 ns to
-settle on the new code, and the comparison falls 50 ns after the core's enable. A trial thus asks
+every trial, and in each search trial for its last period too, from the edge on which the logic
+samples the comparison; the confirmation keeps its core on, so the core runs on at the held code.
+The trial's code is applied at its start, while the core is off. Each trial lasts
+WAIT_CYCLES + 2 clock periods. The comparator evaluates two periods before its end, and the logic
+samples its output one period later. At the defaults (WAIT_CYCLES 8, OFF_CYCLES 3, 100 MHz) a
+trial lasts 100 ns, the core is enabled at 30 ns, the comparator evaluates at 80 ns, and the
+logic samples it at 90 ns, where a search trial's core turns off. The bias path thus has 80 ns
+to settle on the new code, and the comparison falls 50 ns after the core's enable. A trial thus asks
 whether the core, started from off at that code, clears the threshold within 50 ns, which bounds
-the start-up at the code that the search holds. With four periods off the detector lagged the
-swing at the comparison and the held codes rose by one to two (see the design failures). The followers and the detector stay biased
+the start-up at the code that the search holds. With OFF_CYCLES at 4, which leaves 40 ns from
+enable to comparison, the detector lagged the swing at the comparison and the held codes rose by
+one to two (see the design failures). The followers and the detector stay biased
 through the off time, because en_low and en_high follow sel alone.
 
 The search sets the MSB, waits, compares and keeps a bit while the comparator says that the
@@ -239,9 +244,9 @@ logic in d_cosim, whose run drives the macro's en through a kit buffer, and the 
 selects each core and reads its code, done and pass. The hold run (``macro_hold.sp``) is at the
 corner's own temperature and supply and holds no logic. It drives the held codes onto
 code4..code0 and the enable onto en through kit sg13g2_buf_2 buffers, and sel through 200 ohm.
-Each core is started from off at vtune 0.1 V, then vtune moves to 1.1 V with both cores off, and
-after 400 ns (five time constants of the low core's gate) each core is started again. A start-up
-is read 100 to 115 ns after the enable, for its frequency, swing, peak vce and supply current, and
+Each core is started from off at vtune 0.1 V, and then again in a second transient at vtune 1.1 V,
+from an operating point with both cores off, so the varactor gates start settled at the port. A
+start-up is read 100 to 115 ns after the enable, for its frequency, swing, peak vce and supply current, and
 its t90 is the time from the rise of the macro's en to 90% of the swing read there. The kit draws
 mismatch in the order of the instances, so both decks place the macro and its load first, and a
 sample keeps one draw in both runs.
@@ -251,15 +256,21 @@ crossing of -40 and 105 C with 1.08 and 1.32 V other than the corner's own, with
 process and passives, and reads it 135 to 150 ns after the enable. These start-ups give
 held_amp_min_mvpp, held_t90_max_ns and held_vce_peak_v, the last at 1.32 V alone, and a line for
 each crossing and core. The 1.32 V runs of the vce_peak row and the mismatch samples leave them
-out.
+out. signoff runs the vce_peak row's 1.32 V in a folder named after the corner and that supply,
+which at fast_hot is the nominal run again, and the bench starts crossings only in a folder named
+after the corner alone.
 
 ``benches/post/vco_measure.py`` takes the held codes, done and pass from the search run's
-read-out and the swing at the held code and one below it from the search's own trials, and
+read-out and the swing at the held code and one below it from the search's own trials, each in
+the 10 ns that end 1 ns before the trial's last period, and
 checks that the hold run drives the same codes. It prints both codes and those swings,
 cores_trimmed, the band edges, overlap_mhz, t90_max_ns and each start-up's t90, amp_min_mvpp,
-vce_peak_v, idd_ma and the CPU time summed over both runs. The decks run at reltol 1e-3, because
-the kit's RF varactor model halves the time step at the global 1e-4, with the trapezoidal rule and
-a time-step ceiling of 9 ps.
+vce_peak_v, idd_ma and the CPU time summed over both runs. The decks run with the trapezoidal
+rule and a time-step ceiling of 9 ps, at reltol 1e-3 for the hold run and 2e-3 for the search,
+because the kit's RF varactor model halves the time step at the global 1e-4. The search reads
+swings alone, and at slow_cold 2e-3 read each trial within 0.14% of 1e-4. A trial whose swing
+sits on the threshold clears at some tolerances and not at others. The slow_cold high core's trial
+at code 27 is one (500.2 to 500.5 mVpp from 1e-4 to 3e-3), so that corner holds 28 or 29.
 
 The bench ``pushing`` holds each core at the code that the macro bench holds at that corner, at
 vtune 0.6 V in runs of their own, at the corner's supply and 60 mV from it within 1.08 to 1.32 V,

@@ -479,4 +479,7 @@ Band bottom with bcs passives after the return swap
    69.4 and 49.6 MHz with 5.27, 5.32 and 5.42 nH (runs fh_527, fh_532 and a signoff run of the
    macro configuration, drawn cells extracted). No coil meets the overlap's stretch of 80 MHz
    there with room under 2600 MHz, and the coil is 5.37 nH, which keeps the four bcs crossings
-   under 2600 MHz.
+   under 2600 MHz. The high coil cannot take up the gap: a longer one lowers the high band's
+   top, which reads 3038.3 MHz at slow_cold (clean-clone CI run) and 2995.3 MHz at
+   ff_hot_low_wcs at code 21 (core_edge). The overlap's stretch waits on a smaller swing at the
+   ff part's held code.

@@ -744,9 +744,12 @@ merged, with the varactor grouped by drawn cell unless the row says per finger.
    * - K-R3
      - medium
      - A second transient for the start-ups at vtune 1.1 V saves only about 9%.
-     - Not taken. The 400 ns wait runs at the step ceiling and holds about a tenth of the time
-       points, so a second transient would save less than the trapezoidal rule did.
-     - macro time points: 416111 in all at tt, about 44000 in the wait.
+     - Not taken then: the 400 ns wait runs at the step ceiling and holds about a tenth of the
+       time points, so a second transient would save less than the trapezoidal rule did. Taken
+       later to bring CI inside its CPU time, once the search and hold were separate runs: the hold
+       run's start-ups at vtune 1.1 V are now a second transient from an operating point.
+     - macro time points: 416111 in all at tt, about 44000 in the wait; hold run at tt, codes 18
+       and 21, 156.9 CPU-s with the wait and 113.1 without (drawn cells extracted).
    * - K-R4
      - medium
      - Code 31 at the hot wcs crossing carries more current than fast_hot holds and still gives
@@ -821,3 +824,108 @@ decks held_tt, held_ss_w and held_ff_b, outside the project).
      - Text corrected: 23.9 to 24.2 ohm from -40 to 105 C, 1.19, and the core at about half the
        replica's density.
      - resistor op at three temperatures.
+
+Review of the shorter search trials and the split hold run
+----------------------------------------------------------
+
+To bring CI inside its CPU time, each search trial now turns its core off on the edge where the
+logic samples the comparison, the hold run starts the cores at vtune 1.1 V in a second transient
+from an operating point, and the held crossings start only in a run whose folder is named after
+the corner alone. A reviewer who had no part in the change read the specification and the
+changed plan and worked the cases below by hand, with no simulation. The runs named below are
+the macro bench at tt (signoff sim, drawn cells extracted) and experiment runs of the search and
+hold decks on the same cells, outside the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Test or run
+   * - R1
+     - medium
+     - The first trial of a search follows three periods off and every later one four, and a
+       tester that keeps en high across a change of sel starts the first trial after a full swing.
+     - Not changed. The macro bench holds en low between the searches, and the trim procedure is
+       to do the same. The datasheet that states it is not written yet.
+     - macro_search.sp schedule; pending, datasheet.
+   * - R2
+     - medium
+     - A trial that clears just at the comparison leaves charge on the detector that can push
+       the next, lower code to a false clear.
+     - Not new, and the change lengthens the off time from 30 to 40 ns. At reltol 1e-3 the held
+       codes stayed 18 and 21 at tt and 26 and 29 at slow_cold.
+     - macro bench at tt; search deck at slow_cold.
+   * - R3
+     - low
+     - The varactor bias nodes follow a 60% on time through a search, so a trial does not start
+       fully from off.
+     - Accepted. At tt the codes held, and the swings at the held code and one below, now read
+       10 ns earlier in each trial, moved by 0.6%.
+     - macro bench at tt against the clean-clone CI run.
+   * - R4
+     - low
+     - The replica mirror has 30 ns from the enable's fall to the next enable, and its gate is
+       slow, which could favour the next start after a code falls.
+     - Not changed. Applying the next code on the sampling edge is a change of the logic that
+       was not made here.
+     - not run.
+   * - R5
+     - low
+     - The plan did not name the sampling edge, the block table still said the core was off only
+       at the start of a trial, and the note on four periods off read like the new off time.
+     - Text corrected: evaluation at 80 ns, sampling and turn-off at 90 ns, and the note now names
+       OFF_CYCLES 4 and its 40 ns to the comparison.
+     - none.
+   * - R6
+     - low
+     - A decoded run could pulse while the trial counter wraps.
+     - run is en and the inverse of a register, so no count decode reaches it.
+     - none. The logic is not synthesised yet.
+   * - R7
+     - low to medium
+     - A swing window that reaches the trial's end would take in the turn-off.
+     - The windows end 1 ns before the trial's last period, 59 ns after the enable, and the plan
+       says so.
+     - test_vco_measure, search trials with the core off in their last period.
+   * - R8
+     - medium
+     - alterparam with reset could draw the mismatch again, so the 1.1 V start-ups of a sample
+       would run on a new draw.
+     - The draw is kept. With both cores off at the start, mismatch sample 6 drew 1.96960 mA in
+       both transients, against 2.11315 mA without mismatch.
+     - hold deck on sample 6 at codes 19 and 22.
+   * - R9
+     - low to medium
+     - The second core in each transient starts after the first has run, with no stated time
+       after the change of sel.
+     - The high core's enable follows sel by 33 ns in both transients. Before the change it
+       followed sel by 1 ns at vtune 1.1 V. Its t90 there at sample 6 is now 27.3 ns, against
+       30.1 ns.
+     - hold deck on sample 6 against the clean-clone CI run.
+   * - R10
+     - low
+     - A settled gate moves the band edge read at vtune 1.1 V against the 400 ns wait.
+     - At tt the edges at 1.1 V moved from 2806.00 to 2806.00 MHz and from 3091.71 to
+       3091.74 MHz. The edges at 0.1 V moved by 2.1 and 1.5 MHz, from the changed time steps.
+     - macro bench at tt against the clean-clone CI run.
+   * - R11
+     - medium
+     - The crossing rule depends on the names of signoff's run folders, so a renamed folder would
+       drop the crossings without a word.
+     - The bench prints a line whenever a run starts no crossings, and the held rows fail when
+       their figures are missing. The rule is tested with both names.
+     - test_macro_bench, none in a run of a row's values.
+   * - R12
+     - low
+     - At slow_cold the vce_peak row's run at 1.32 V repeats a held crossing, so one condition
+       gives two peak vce figures.
+     - Both are judged, each by its own row (vce_peak and held_vce_peak).
+     - none.
+   * - R13
+     - low
+     - A tester that enables a core just after a load starts it on an unsettled mirror.
+     - Left to the trim procedure in the datasheet, which is not written yet.
+     - pending, datasheet.

@@ -58,12 +58,16 @@ module trim_logic #(
     // TRIAL_CYCLES - OFF_CYCLES - 2 periods after the core's enable. The code
     // is applied while the core is off, so the bias path settles for
     // TRIAL_CYCLES - 2 periods. OFF_CYCLES must stay below WAIT_CYCLES.
+    // A search trial also turns its core off on the edge where cmp_sampled
+    // takes the comparison, since nothing reads the core after it; the
+    // confirmation keeps the core on, so it runs on at the held code.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             quiet <= 1'b0;
         end else begin
             if (state == IDLE) quiet <= start;
             else if (trial_end) quiet <= state == SEARCH;
+            else if (state == SEARCH && count == LAST_COUNT - 1'b1) quiet <= 1'b1;
             else quiet <= quiet && count < COUNT_BITS'(OFF_CYCLES - 1);
         end
     end

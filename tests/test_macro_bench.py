@@ -14,15 +14,23 @@ import decks  # noqa: E402
 
 class Crossings(unittest.TestCase):
     def test_corners_at_their_own_supply(self):
-        self.assertEqual(macro.crossings("tt", 27, 1.2, ""), list(macro.CROSSINGS))
-        self.assertEqual(macro.crossings("slow_cold", -40, 1.08, ""), [(-40, 1.32), (105, 1.08), (105, 1.32)])
-        self.assertEqual(macro.crossings("fast_hot", 105, 1.32, ""), [(-40, 1.08), (-40, 1.32), (105, 1.08)])
+        self.assertEqual(macro.crossings("tt", 27, 1.2, "", "tt"), list(macro.CROSSINGS))
+        self.assertEqual(macro.crossings("slow_cold", -40, 1.08, "", "slow_cold"),
+                         [(-40, 1.32), (105, 1.08), (105, 1.32)])
+        self.assertEqual(macro.crossings("fast_hot", 105, 1.32, "", "fast_hot"),
+                         [(-40, 1.08), (-40, 1.32), (105, 1.08)])
 
     def test_none_in_a_sample_or_at_another_supply(self):
-        self.assertEqual(macro.crossings("tt", 27, 1.2, "3"), [])
-        self.assertEqual(macro.crossings("tt", 27, 1.32, ""), [])
-        self.assertEqual(macro.crossings("slow_cold", -40, 1.32, ""), [])
-        self.assertEqual(macro.crossings("ss_cold_low_bcs", -40, 1.08, ""), [])
+        self.assertEqual(macro.crossings("tt", 27, 1.2, "3", "tt_sample_3"), [])
+        self.assertEqual(macro.crossings("tt", 27, 1.2, "3", "tt"), [])
+        self.assertEqual(macro.crossings("tt", 27, 1.32, "", "tt"), [])
+        self.assertEqual(macro.crossings("slow_cold", -40, 1.32, "", "slow_cold"), [])
+        self.assertEqual(macro.crossings("ss_cold_low_bcs", -40, 1.08, "", "ss_cold_low_bcs"), [])
+
+    def test_none_in_a_run_of_a_rows_values(self):
+        # at fast_hot the vce row's run at 1.32 V has the nominal run's supply
+        self.assertEqual(macro.crossings("fast_hot", 105, 1.32, "", "fast_hot_vdd_1.32"), [])
+        self.assertEqual(macro.crossings("tt", 27, 1.2, "", "tt_vdd_1.2"), [])
 
     def test_mask_follows_the_deck_loops(self):
         deck = (BENCHES / "macro_hold.sp").read_text()
@@ -32,7 +40,7 @@ class Crossings(unittest.TestCase):
         self.assertEqual(order, [(float(temp), level) for temp, level in macro.CROSSINGS])
         self.assertEqual(macro.mask([(-40, 1.08)]), 1)
         self.assertEqual(macro.mask([(105, 1.32), (-40, 1.32)]), 10)
-        self.assertEqual(macro.mask(macro.crossings("fast_hot", 105, 1.32, "")), 7)
+        self.assertEqual(macro.mask(macro.crossings("fast_hot", 105, 1.32, "", "fast_hot")), 7)
         self.assertEqual(macro.mask([]), 0)
 
 

@@ -91,7 +91,12 @@ def standard(order=(0, 1), t90=((20e-9, 25e-9), (30e-9, 35e-9)), amps=((520, 480
         search.add(1e-9, core, mvpp=trial_amps[0], code=codes[0], trimmed=0, vtune=0.1, start=1)
         for index, (code, mvpp) in enumerate(zip(codes, trial_amps)):
             length = trial - 1e-9 if index == 0 else trial
-            search.add(length, core, mvpp=mvpp, code=code, trimmed=0, vtune=0.1)
+            if index == len(codes) - 1:
+                search.add(length, core, mvpp=mvpp, code=code, trimmed=0, vtune=0.1)
+            else:
+                # a search trial's core is off for its last period
+                search.add(length - trial / 10, core, mvpp=mvpp, code=code, trimmed=0, vtune=0.1)
+                search.add(trial / 10, core, en=0, code=code, trimmed=0, vtune=0.1)
         search.add(3e-9, core, mvpp=amps[core][0], code=held[core], vtune=0.1)
     for core in order:
         search.add(3e-9, core, en=0, code=held[core], vtune=0.1)

@@ -121,8 +121,9 @@ def pulse_middles(time, signal, level):
 def trials(time, code, done, logic, first, end, count=6):
     """(window start, window end, code) at the end of each trial of a search that starts at first.
 
-    The search ends where done rises, in count trials of one length. Each window is the last quarter
-    of a trial, at most 10 ns, ending 1 ns before the trial's edge.
+    The search ends where done rises, in count trials of one length. A trial is ten clock periods, and
+    a search trial's core is off in the last. Each window is the last quarter of a trial's first nine
+    periods, at most 10 ns, ending 1 ns before the last period.
     """
     edges = rising(time, done, logic)
     edges = edges[(edges > first) & (edges <= end)]
@@ -132,7 +133,7 @@ def trials(time, code, done, logic, first, end, count=6):
     span = min(10e-9, length / 4)
     found = []
     for index in range(1, count + 1):
-        close = first + index * length - 1e-9
+        close = first + index * length - length / 10 - 1e-9
         middle = close - length / 2
         found.append((close - span, close, int(np.interp(middle, time, code) + 0.5)))
     return found

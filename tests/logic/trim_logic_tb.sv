@@ -164,11 +164,14 @@ module trim_logic_tb;
         @(negedge clk) en = 1'b1;
         #1 check("idle, en high, run", run, 1);
 
-        // every trial starts the core from off
+        // every trial starts the core from off, and each of the five search
+        // trials turns it off for the period after its comparison is sampled
         set_threshold_between(0, 11);
         off_periods = 0;
         search_and_check("off periods", 1'b0);
-        check("off periods in one search", off_periods, 6 * OFF_CYCLES);
+        check("off periods in one search", off_periods, 6 * OFF_CYCLES + 5);
+        // the core runs on at the held code after the confirmation
+        #1 check("after the confirmation, run", run, 1);
 
         // en low through a search leaves the core off, so nothing clears
         set_threshold_between(0, 7);
