@@ -80,18 +80,17 @@ set num_threads=1
 * production trim condition; the kit's temper expressions follow on the next analysis
 option temp=27
 * the kit's rf varactor model halves the time step at the global reltol of 1e-4, and the search
-* reads swings alone. over both searches at slow_cold, 2e-3 read each trial of a running core
-* within 0.14% of 1e-4 at the same code. the high core's trial at code 27 reads 500.2 to
-* 500.5 mVpp from 1e-4 to 3e-3, on the threshold, so it clears at some tolerances and not at
-* others, and the held code is 28 or 29
+* reads swings alone. over both searches at slow_cold, reltol 2e-3 with an 18 ps step ceiling
+* read each trial of a running core within 0.16% of 1e-4 with 9 ps at the same code. the high
+* core's trial at code 27 reads 500.1 to 500.5 mVpp at every tolerance from 1e-4 to 3e-3 and
+* ceiling from 4.5 to 18 ps, on the threshold, so it clears under some and not others, and the
+* held code is 28 or 29
 option reltol=2e-3
-* trapezoidal here, where the rest of the project runs gear. at the 9 ps ceiling gear reads a
-* 2.44 GHz core 0.62% low and damps it by 0.4% a period, against 0.16% and none for trap
+* trapezoidal here, where the rest of the project runs gear, because gear damps a core whose
+* step sits at the ceiling and trap does not
 option method=trap
-* the step ceiling stays at 9 ps. a core that is just starting has a small truncation error, so
-* its step grows to the ceiling. a ceiling of 8 ps lands on the clock's breakpoint at 70 ns and
-* stops on a time step too small
-tran 8p $&t_stop 0 9p
+* a core that is just starting has a small truncation error, so its step grows to the ceiling
+tran 8p $&t_stop 0 18p
 write search.raw v(out) v(mark) v(sel) v(en) v(start) v(done_a) v(pass_a) v(code0) v(code1) v(code2) v(code3) v(code4)
 rusage everything
 .endc

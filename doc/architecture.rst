@@ -266,11 +266,12 @@ the 10 ns that end 1 ns before the trial's last period, and
 checks that the hold run drives the same codes. It prints both codes and those swings,
 cores_trimmed, the band edges, overlap_mhz, t90_max_ns and each start-up's t90, amp_min_mvpp,
 vce_peak_v, idd_ma and the CPU time summed over both runs. The decks run with the trapezoidal
-rule and a time-step ceiling of 9 ps, at reltol 1e-3 for the hold run and 2e-3 for the search,
-because the kit's RF varactor model halves the time step at the global 1e-4. The search reads
-swings alone, and at slow_cold 2e-3 read each trial within 0.14% of 1e-4. A trial whose swing
-sits on the threshold clears at some tolerances and not at others. The slow_cold high core's trial
-at code 27 is one (500.2 to 500.5 mVpp from 1e-4 to 3e-3), so that corner holds 28 or 29.
+rule, the hold run at reltol 1e-3 with a time-step ceiling of 9 ps, because the kit's RF varactor
+model halves the time step at the global 1e-4. The search reads swings alone and runs at 2e-3
+with an 18 ps ceiling, which at slow_cold read each trial within 0.16% of 1e-4 with 9 ps. A trial
+whose swing sits on the threshold clears under some settings and not others. The slow_cold high
+core's trial at code 27 is one (500.1 to 500.5 mVpp from 1e-4 to 3e-3 and from 4.5 to 18 ps), so
+that corner holds 28 or 29.
 
 The bench ``pushing`` holds each core at the code that the macro bench holds at that corner, at
 vtune 0.6 V in runs of their own, at the corner's supply and 60 mV from it within 1.08 to 1.32 V,
