@@ -480,6 +480,23 @@ Band bottom with bcs passives after the return swap
    macro configuration, drawn cells extracted). No coil meets the overlap's stretch of 80 MHz
    there with room under 2600 MHz, and the coil is 5.37 nH, which keeps the four bcs crossings
    under 2600 MHz. The high coil cannot take up the gap: a longer one lowers the high band's
-   top, which reads 3038.3 MHz at slow_cold (clean-clone CI run) and 2995.3 MHz at
+   top, which reads 3038.6 MHz at slow_cold (clean-clone CI run on 877bed5) and 2995.3 MHz at
    ff_hot_low_wcs at code 21 (core_edge). The overlap's stretch waits on a smaller swing at the
    ff part's held code.
+
+CI over its CPU time
+   With the held crossings added, the clean-clone CI run on the extracted cells took 12445
+   CPU-seconds, over the 3 CPU-hours that keep a 2-core run inside 2 hours. The macro bench's
+   sixteen runs took 10510 of them. About 60% of a search's time points sat at the 9 ps step
+   ceiling, mostly while both cores were off, a 400 ns wait with both cores off took about 40% of the
+   hold run's, the trials kept their core on for 10 ns after the comparison was sampled, and the
+   vce_peak row's fast_hot run at 1.32 V repeated the nominal run's crossings. The search trials
+   now turn their core off on the sampling edge, the hold run starts the cores at vtune 1.1 V in
+   a second transient from an operating point, crossings start only in the nominal run, and the
+   search runs at reltol 2e-3 and an 18 ps ceiling. The high core's trial at code 27 at
+   slow_cold sits on the threshold (500.1 to 500.5 mVpp over the numerical settings tried), so
+   the change moved that corner's held code from 29 to 28 and its amplitude row from 414.7 to
+   404.8 mVpp, which both codes meet. Without the 18 ps ceiling the CI run took 11670
+   CPU-seconds (run on d865152). With it the run took 15744, on a machine that ran the
+   unchanged pushing bench 1.61 times slower than for the run on 581f7b5, so the budget is
+   still open.

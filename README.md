@@ -42,7 +42,7 @@ prints.
 
 ## Results
 
-The figures are from the clean-clone CI run (`.ci/run` on commit 581f7b5, empty HOME, 8 cores),
+The figures are from the clean-clone CI run (`.ci/run` on commit 877bed5, empty HOME, 8 cores),
 with the four drawn cells extracted and merged. The macro bench searches at 27 C and 1.2 V on the
 corner's process and passives and runs the held codes at the corner's temperature and supply,
 and at 1.32 V at tt and slow_cold for the peak vce. The schematic no longer sets the design,
@@ -51,17 +51,17 @@ because the cores are sized on their extracted netlists, and it was not run on t
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | function (cores trimmed) | at least 2 | 2 | 2 | 2 |
-| band_bottom, MHz | at most 2600 | 2434.7 | 2347.5 | 2577.7 |
-| band_top, MHz | at least 3000 | 3091.7 | 3038.3 | 3129.5 |
-| overlap, MHz | at least 40 (stretch 80) | 148.5 | 183.0 | 59.4 |
-| startup, ns | at most 50 | 36.4 | 25.1 | 36.4 |
-| amplitude, mVpp | at least 400 | 540.6 | 414.7 | 698.4 |
+| band_bottom, MHz | at most 2600 | 2432.7 | 2344.1 | 2576.6 |
+| band_top, MHz | at least 3000 | 3091.7 | 3038.6 | 3129.6 |
+| overlap, MHz | at least 40 (stretch 80) | 150.0 | 185.1 | 60.3 |
+| startup, ns | at most 50 | 36.4 | 26.0 | 36.4 |
+| amplitude, mVpp | at least 400 | 540.6 | 404.8 | 698.3 |
 | vce_peak at 1.32 V, V | at most 1.5 | 1.336 | 1.297 | 1.408 |
-| supply_pushing, MHz/V | at most 40 | 10.9 | 21.4 | 31.3 |
-| current, mA | at most 11 (tt) | 9.12 | 8.33 | 13.23 |
-| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -115.1 | -114.3 | -117.8 |
-| held_amplitude, mVpp (own row) | at least 400 | 436.2 | 502.8 | 561.3 |
-| held_startup, ns (own row) | at most 50 | 41.6 | 29.1 | 37.4 |
+| supply_pushing, MHz/V | at most 40 | 10.9 | 18.5 | 31.3 |
+| current, mA | at most 11 (tt) | 9.17 | 8.36 | 13.24 |
+| phase_noise, dBc/Hz (stretch, Leeson estimate at the held codes) | at most -110 | -115.1 | -113.9 | -117.8 |
+| held_amplitude, mVpp (own row) | at least 400 | 436.2 | 488.0 | 561.7 |
+| held_startup, ns (own row) | at most 50 | 41.6 | 31.4 | 37.4 |
 | held_vce_peak, V (own row) | at most 1.5 | 1.300 | 1.259 | 1.373 |
 
 The held rows come from the same runs: each core is held at its code and started from off at
@@ -75,20 +75,20 @@ The overlap's stretch is missed at fast_hot, where the core on ff with bcs passi
 860 mVpp and both cores' tuning ranges compress (see `signoff/pending`). amplitude_mismatch reads
 508.6 to 568.9 mVpp over its ten samples at tt, so every sample holds (worst sample 6). The codes
 held over the samples are 18 and 19 on the low core and 20 to 22 on the high core, the overlap
-reads 143.7 to 151.8 MHz, and the macro's current reads 8.70 to 9.48 mA (the current row is
-judged on the nominal run alone). The pushing bench's null run reads 0.0008, 0.0028 and
+reads 145.2 to 153.8 MHz, and the macro's current reads 8.73 to 9.50 mA (the current row is
+judged on the nominal run alone). The pushing bench's null run reads 0.0008, 0.0018 and
 1.75 MHz/V at tt, slow_cold and fast_hot. The phase-noise estimate is taken on the running core
 at the held codes and vtune 0.6 V, from a loaded Q of 3.93 and 4.03 at tt, 4.26 and 4.37 at
 slow_cold and 3.86 and 3.90 at fast_hot (low and high core).
 
 | Macro figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| held codes, low and high core | 18, 21 | 26, 29 | 18, 16 |
-| low core band, MHz | 2434.7 to 2806.0 | 2347.5 to 2750.7 | 2577.7 to 2829.3 |
-| high core band, MHz | 2657.5 to 3091.7 | 2567.7 to 3038.3 | 2770.0 to 3129.5 |
-| low core, swing at the held code and one below in the search, mVpp | 560.3, 529.4 | 572.8, 557.6 | 781.7, 780.6 |
-| high core, same, mVpp | 539.4, 518.8 | 531.4, 515.8 | 641.5, 593.7 |
-| CPU time of one run, s | 924 | 869 | 903 |
+| held codes, low and high core | 18, 21 | 26, 28 | 18, 16 |
+| low core band, MHz | 2432.7 to 2806.0 | 2344.1 to 2750.7 | 2576.6 to 2829.3 |
+| high core band, MHz | 2656.0 to 3091.7 | 2565.6 to 3038.6 | 2769.0 to 3129.6 |
+| low core, swing at the held code and one below in the search, mVpp | 556.7, 526.0 | 571.8, 556.5 | 782.3, 781.1 |
+| high core, same, mVpp | 536.7, 517.4 | 516.3, 500.1 | 637.5, 589.1 |
+| CPU time of one run, s | 1307 | 1241 | 1305 |
 
 The search's swings are read at 27 C and 1.2 V on the corner's process and passives, so at
 slow_cold they belong to an ss part with wcs passives at the trim condition. On ff with bcs
@@ -96,12 +96,18 @@ passives the core's onset is abrupt: the code below the held one reaches nearly 
 and the plan's window of 430 to 650 mVpp at the held code is left there (see
 `signoff/pending`).
 
-A nominal macro run takes 869 to 924 CPU-seconds with its held crossings, a 1.32 V run 563 to
-591 s and a mismatch sample 551 to 606 s. The pushing bench takes 333 to 351 s a corner. The CI
-run took 1906 s of wall time, 1821 s of it in the macro configuration. Its simulations took about
-11630 CPU-seconds by ngspice's own count (10510 in the macro bench's sixteen runs, 1028 in
-pushing, 89 in core_edge) and the machine's counters gave 12445 CPU-seconds for the whole run, so
-CI is over its budget of 3 CPU-hours (see `signoff/pending`).
+The high core's search trial at code 27 at slow_cold reads 500.1 to 500.5 mVpp under every
+numerical setting tried, on the threshold, so that corner holds 28 or 29 depending on the search
+deck's tolerance and step ceiling. It holds 28 here, where the amplitude row reads 404.8 mVpp,
+against 414.7 at 29 (clean-clone CI run on 581f7b5).
+
+A nominal macro run took 1241 to 1307 CPU-seconds with its held crossings, a 1.32 V run 643 to
+650 s and a mismatch sample 638 to 768 s, and the pushing bench 532 to 565 s a corner. The CI
+run took 2152 s of wall time, 2034 s of it in the macro configuration, and the machine's
+counters gave 15744 CPU-seconds for the whole run, over the budget of 3 CPU-hours (see
+`signoff/pending`). The machine ran slower than for the run on 581f7b5: the pushing bench, whose
+work did not change, took 1655 CPU-seconds against 1028. The macro's search at tt took 157751
+time points against 241906, and its hold run, crossings aside, 72534 against 109485.
 
 Block figures, each from its own bench at the corner named (`signoff sim`, schematic). The dac
 rows are from the fourth cut and the ref_bias, ef_buffer and detector rows from the third, and
