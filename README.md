@@ -48,7 +48,7 @@ corner's process and passives and runs the held codes at the corner's temperatur
 and at 1.32 V at tt and slow_cold for the peak vce. The schematic no longer sets the design,
 because the cores are sized on their extracted netlists, and it was not run on this cut.
 
-| Row | Limit | tt | slow_cold | fast_hot |
+| Row (CI run on 877bed5) | Limit | tt, extracted | slow_cold, extracted | fast_hot, extracted |
 |---|---|---|---|---|
 | function (cores trimmed) | at least 2 | 2 | 2 | 2 |
 | band_bottom, MHz | at most 2600 | 2432.7 | 2344.1 | 2576.6 |
@@ -81,7 +81,7 @@ judged on the nominal run alone). The pushing bench's null run reads 0.0008, 0.0
 at the held codes and vtune 0.6 V, from a loaded Q of 3.93 and 4.03 at tt, 4.26 and 4.37 at
 slow_cold and 3.86 and 3.90 at fast_hot (low and high core).
 
-| Macro figure | tt | slow_cold | fast_hot |
+| Macro figure (CI run on 877bed5) | tt, extracted | slow_cold, extracted | fast_hot, extracted |
 |---|---|---|---|
 | held codes, low and high core | 18, 21 | 26, 28 | 18, 16 |
 | low core band, MHz | 2432.7 to 2806.0 | 2344.1 to 2750.7 | 2576.6 to 2829.3 |
