@@ -714,10 +714,11 @@ cell gives MHz, mVpp at out and the core's current in mA.
      - 3038.1, 333, 3.78
 
 The low core's band bottom stays under 2600 MHz at every crossing, at most 2599.3 MHz at
-ss_cold_low_bcs, where it read 2720.6 MHz on the fourth cut's return, because the core now runs
-at less current when cold. The high core at code 21 reads 2995.3 MHz at ff_hot_low_wcs, under
-the band_top limit of 3000 MHz, with 396 mVpp. On ff with wcs passives the search holds 27 on the
-high core, and the band top at that code was not measured there.
+ss_cold_low_bcs, where it read 2720.6 MHz on the fourth cut's return, because the core now runs at
+less current when cold. The high core at code 21 reads 2995.3 MHz at ff_hot_low_wcs, under the
+band_top limit of 3000 MHz, with 396 mVpp. At the code that an ff part with wcs passives holds from
+its own search, the high core's top also fails 3000 MHz at 105 C, at 1.08 and at 1.32 V, and this
+crossing is listed as missed.
 
 Not run
 -------
