@@ -108,6 +108,9 @@ counters gave 15744 CPU-seconds for the whole run, over the budget of 3 CPU-hour
 `signoff/pending`). The machine ran slower than for the run on 581f7b5: the pushing bench, whose
 work did not change, took 1655 CPU-seconds against 1028. The macro's search at tt took 157751
 time points against 241906, and its hold run, crossings aside, 72534 against 109485.
+The clean-clone CI run on 5b3d242, which changed documents alone and gave the same macro figures,
+took 1510 s of wall time and 10695 CPU-seconds (2.97 CPU-hours), a nominal macro run 733 to 810
+CPU-seconds and the pushing bench 1316 in all, so the budget was held there by under 1%.
 
 Block figures, each from its own bench at the corner named (`signoff sim`, schematic). The dac
 rows are from the fourth cut and the ref_bias, ef_buffer and detector rows from the third, and
